@@ -1,0 +1,32 @@
+# Wave active filter macro: schematics, netlists and sequencer builds.
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.cell)))
+SCHEMATICS := $(CELLS:%=build/sch/%.sch)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists schematics test clean
+
+all: netlists
+
+# Schematics typed out from the cell descriptions, compared with the committed ones by signoff
+schematics: $(SCHEMATICS)
+
+build/sch/%.sch: cells/%.cell tools/cellgen.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/cellgen.py $< $@
+
+# xschem needs a .xschem folder under HOME, and memory undo for parallel runs
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $< >$@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
+
+clean:
+	rm -rf build
