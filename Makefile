@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists schematics test clean
 
-all: netlists
+all: netlists schematics
 
 # Schematics typed out from the cell descriptions, compared with the committed ones by signoff
 schematics: $(SCHEMATICS)
@@ -30,3 +30,16 @@ build/xschem/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# Logic builds (sequencer) and other block-specific rules
+-include mk/*.mk
+
+# The test command: the project's own tests, then signoff on every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

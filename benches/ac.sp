@@ -1,0 +1,30 @@
+* ac: response of the whole filter from a 1 kOhm source, passband normalised at 10 kHz
+.include $ROOT/spice/wavefilter.inc
+.include $ROOT/benches/common_ss.inc
+
+Vsig sig 0 dc {vdd/2} ac 1
+Rsig sig in 1k
+xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
+
+.control
+set num_threads=1
+ac dec 50 1k 10meg
+let gdb = db(v(out))
+let g10k = gdb[50]
+let gn = gdb - g10k
+
+* shape against the ideal 500 kHz Butterworth, 10 kHz to 1 MHz
+let ideal = -10*log10(1 + (frequency/500e3)^8)
+let inband = (frequency ge 9.99e3) and (frequency le 1.001e6)
+let dev = abs(gn - ideal) * inband
+let shape = vecmax(dev)
+meas ac f3 when gn=-3.0103 fall=1
+meas ac a2m find gn at=2e6
+let f3db_khz = f3/1e3
+let atten_2mhz_db = -a2m
+echo "f3db_khz = $&f3db_khz"
+echo "atten_2mhz_db = $&atten_2mhz_db"
+echo "shape_db = $&shape"
+echo "gain_db = $&g10k"
+.endc
+.end

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Figures from the waveforms that the transient benches write with wrdata."""
+import math
+import sys
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file: time, then one value column per vector."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                words = line.split()
+                if not words:
+                    continue
+                try:
+                    values = [float(w) for w in words]
+                except ValueError:
+                    raise WaveError(f"{path}:{number}: not a number row: {line.strip()}")
+                if not all(math.isfinite(v) for v in values):
+                    raise WaveError(f"{path}:{number}: value is not finite: {line.strip()}")
+                rows.append(values)
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}")
+    if len(rows) < 3:
+        raise WaveError(f"{path}: too few rows ({len(rows)})")
+    width = len(rows[0])
+    if width < 2 or width % 2 or any(len(row) != width for row in rows):
+        raise WaveError(f"{path}: rows are not time and value pairs of one width")
+    time = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise WaveError(f"{path}: time does not rise")
+    return time, [[row[k] for row in rows] for k in range(1, width, 2)]
+
+
+def sample(time, values, at):
+    """Linear interpolation of values at the times in 'at' (inside the record)."""
+    out, index = [], 0
+    for t in at:
+        if t < time[0] or t > time[-1]:
+            raise WaveError(f"time {t:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+        while time[index + 1] < t:
+            index += 1
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        out.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+    return out
+
+
+def harmonics(time, values, f0, periods, count, points=64):
+    """Amplitudes of harmonics 1..count of f0 over the last whole periods of the record."""
+    span = periods / f0
+    start = time[-1] - span
+    total = periods * points * max(count, 1) * 2
+    at = [start + span * k / total for k in range(total)]
+    y = sample(time, values, at)
+    result = []
+    for order in range(1, count + 1):
+        omega = 2 * math.pi * f0 * order
+        re = sum(v * math.cos(omega * t) for v, t in zip(y, at)) * 2 / total
+        im = sum(v * math.sin(omega * t) for v, t in zip(y, at)) * 2 / total
+        result.append(math.hypot(re, im))
+    return result
+
+
+def thd_db(amplitudes):
+    fundamental = amplitudes[0]
+    if fundamental <= 0:
+        raise WaveError("no fundamental")
+    rest = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    if rest == 0:
+        raise WaveError("harmonics are exactly zero, which no simulation gives")
+    return 20 * math.log10(rest / fundamental)
+
+
+def settle_time(time, values, start, end, tolerance, final_span):
+    """Time from 'start' until the wave stays within tolerance of its final value.
+
+    The final value is the mean over the last final_span seconds before 'end'.
+    """
+    if not time[0] <= start < end <= time[-1]:
+        raise WaveError(f"window {start:g} to {end:g} s is not inside the record")
+    time, values = zip(*[(t, v) for t, v in zip(time, values) if t <= end])
+    tail = [v for t, v in zip(time, values) if t >= end - final_span]
+    if not tail:
+        raise WaveError("no samples in the final span")
+    final = sum(tail) / len(tail)
+    last_out = None
+    for t, v in zip(time, values):
+        if t >= start and abs(v - final) > tolerance:
+            last_out = t
+    if last_out is None:
+        return 0.0, final
+    if last_out >= end - final_span:
+        raise WaveError("the wave has not settled by the final span")
+    return last_out - start, final
+
+
+def main(argv):
+    if len(argv) < 3:
+        raise WaveError("usage: post.py thd|psrr|settle FILE [options]")
+    kind, path = argv[1], argv[2]
+    time, columns = read_wrdata(path)
+    if kind == "thd":
+        # post.py thd FILE F0 PERIODS INPUT_PEAK: out in column 1
+        f0, periods, peak = float(argv[3]), int(argv[4]), float(argv[5])
+        amplitudes = harmonics(time, columns[0], f0, periods, 5)
+        print(f"thd_db = {thd_db(amplitudes):.3f}")
+        print(f"gain_db = {20 * math.log10(amplitudes[0] / peak):.4f}")
+    elif kind == "psrr":
+        # post.py psrr FILE F0 PERIODS RIPPLE_PEAK
+        f0, periods, peak = float(argv[3]), int(argv[4]), float(argv[5])
+        amplitude = harmonics(time, columns[0], f0, periods, 1)[0]
+        print(f"psrr_100k_db = {20 * math.log10(peak / amplitude):.2f}")
+    elif kind == "settle":
+        # post.py settle FILE START END TOLERANCE FINAL_SPAN
+        start, end, tolerance, span = (float(v) for v in argv[3:7])
+        seconds, _ = settle_time(time, columns[0], start, end, tolerance, span)
+        print(f"settle_us = {seconds * 1e6:.3f}")
+    else:
+        raise WaveError(f"unknown figure kind {kind}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (WaveError, ValueError, IndexError) as error:
+        print(f"post.py: {error}", file=sys.stderr)
+        sys.exit(1)
