@@ -3,8 +3,7 @@
 * -r2 ahead of the integrator
 xinv vdd vss vmid nb pd vmid b bn wave_sub
 * lossy integrator, tau = R C1/2
-xlis vdd vss vmid nb pd a bn y1 wave_lis
-xcd y1 vmid cap_cmim w=98.98u l=98.98u
+xlis vdd vss vmid nb pd a bn y1 wave_lis side=96.94u
 * reflected r1 = y1 - f1, transmitted f2 = y1 - r2
 xrefl vdd vss vmid nb pd y1 a refl wave_sub
 xfwd vdd vss vmid nb pd y1 bs fwd wave_sub

@@ -1,13 +1,12 @@
 * Wave equivalent of the series inductor L1
 .subckt wave_l1 vdd vss vmid nb pd a b bs fwd refl
 * lossy integrator, tau = L1/(2R)
-xlis vdd vss vmid nb pd a b x1 wave_lis
-xcd x1 vmid cap_cmim w=63.67u l=63.67u
+xlis vdd vss vmid nb pd a b x1 wave_lis side=62.34u
 * transmitted wave f1 = x1 + r1
 xsum vdd vss vmid nb pd x1 bs fwd bi wave_sum
 * Dominant pole of the L1 to C1 loop. The inverted backward wave is small in the
 * passband, so this cap barely moves the cutoff.
-xcdom bi vmid cap_cmim w=cdom_w l=cdom_w
+xcdom bi vmid cap_cmim w=20u l=20u
 * reflected wave r0, the power-complementary high-pass
 xrefl vdd vss vmid nb pd a x1 refl wave_sub
 .ends wave_l1
