@@ -100,9 +100,23 @@ def settle_time(time, values, start, end, tolerance, final_span):
     return last_out - start, final
 
 
+def first_rise(time, values, level):
+    """Time of the first rising crossing of level, interpolated."""
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        if v0 < level <= v1:
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    raise WaveError(f"no rising crossing of {level:g}")
+
+
+def ready_margin(time, out, ready, level, tolerance, final_span):
+    """Time from a valid output (settled to tolerance from t = 0) to ready rising."""
+    valid, _ = settle_time(time, out, time[0], time[-1], tolerance, final_span)
+    return first_rise(time, ready, level) - (time[0] + valid)
+
+
 def main(argv):
     if len(argv) < 3:
-        raise WaveError("usage: post.py thd|psrr|settle FILE [options]")
+        raise WaveError("usage: post.py thd|psrr|settle|ready FILE [options]")
     kind, path = argv[1], argv[2]
     time, columns = read_wrdata(path)
     if kind == "thd":
@@ -121,6 +135,13 @@ def main(argv):
         start, end, tolerance, span = (float(v) for v in argv[3:7])
         seconds, _ = settle_time(time, columns[0], start, end, tolerance, span)
         print(f"settle_us = {seconds * 1e6:.3f}")
+    elif kind == "ready":
+        # post.py ready FILE LOGIC_SUPPLY TOLERANCE FINAL_SPAN: out, then ready
+        supply, tolerance, span = (float(v) for v in argv[3:6])
+        if len(columns) < 2:
+            raise WaveError("ready needs the output and ready columns")
+        margin = ready_margin(time, columns[0], columns[1], supply / 2, tolerance, span)
+        print(f"ready_margin_us = {margin * 1e6:.3f}")
     else:
         raise WaveError(f"unknown figure kind {kind}")
 

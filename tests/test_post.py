@@ -126,3 +126,32 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Ready(unittest.TestCase):
+    def waves(self, ready_at, rise=2e-6):
+        time = [k * 10e-9 for k in range(int(60e-6 / 10e-9) + 1)]
+        out = [2.7 + (1.65 - 2.7) * math.exp(-t / rise) for t in time]
+        ready = [1.2 if t >= ready_at else 0.0 for t in time]
+        return time, out, ready
+
+    def test_margin_sign_and_size(self):
+        valid = 2e-6 * math.log(1.05 / 0.5e-3)
+        time, out, ready = self.waves(30e-6)
+        margin = post.ready_margin(time, out, ready, 0.6, 0.5e-3, 2e-6)
+        self.assertAlmostEqual(margin, 30e-6 - valid, delta=30e-9)
+        time, out, ready = self.waves(10e-6)
+        margin = post.ready_margin(time, out, ready, 0.6, 0.5e-3, 2e-6)
+        self.assertAlmostEqual(margin, 10e-6 - valid, delta=30e-9)
+        self.assertLess(margin, 0)
+
+    def test_falling_edge_is_not_a_rise(self):
+        time, out, ready = self.waves(30e-6)
+        falling = [1.2 - v for v in ready]
+        with self.assertRaises(post.WaveError):
+            post.ready_margin(time, out, falling, 0.6, 0.5e-3, 2e-6)
+
+    def test_ready_never_rises_fails(self):
+        time, out, _ = self.waves(30e-6)
+        with self.assertRaises(post.WaveError):
+            post.ready_margin(time, out, [0.0] * len(time), 0.6, 0.5e-3, 2e-6)

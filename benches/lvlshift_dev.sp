@@ -1,0 +1,88 @@
+level shifter design bench: lvlshift and dnshift delays, static current, absent supplies
+
+.param vdd=3.3 vddl=1.2
+
+* supplies
+vdd vdd 0 {vdd}
+vl vl 0 pwl(0 0 2u 0 2.1u {vddl} 14u {vddl} 14.1u 0)
+
+* input from vddl logic
+va ain 0 pwl(0 0 3u 0 3.005u {vddl} 3.5u {vddl} 3.505u 0 4u 0 4.005u {vddl} 4.5u {vddl} 4.505u 0
++ 5u 0 5.005u {vddl} 5.5u {vddl} 5.505u 0 6u 0 6.005u {vddl} 6.5u {vddl} 6.505u 0
++ 11u 0 11.005u {vddl} 14u {vddl} 14.1u 0)
+ra ain a 50
+
+* level shifter under test, loaded as a filter control net
+xdut vdd vl 0 a y yb lvlshift
+cy y 0 200f
+cyb yb 0 200f
+
+* vddl pin left floating on its rail capacitance
+xfloat vdd vlf 0 vlf yf ybf lvlshift
+cvlf vlf 0 1p
+cyf yf 0 200f
+cybf ybf 0 200f
+
+* bias_ok driver at vdd level into the down shifter
+vb bin 0 pwl(0 0 3u 0 3.005u {vdd} 6u {vdd} 6.005u 0)
+rb bin b 1k
+xdown vl 0 b yd dnshift
+cyd yd 0 10f
+
+* down shifter input left undriven, charged as after a supply collapse
+xdownf vl 0 bf ydf dnshift
+cbf bf 0 100f
+.ic v(bf)=0.6
+
+.control
+tran 0.5n 17u
+let half_low = maximum(v(vl)) / 2
+let half_high = maximum(v(vdd)) / 2
+
+* lvlshift delays and static current
+meas tran tplh trig v(a) val=$&half_low td=4.9u rise=1 targ v(y) val=$&half_high td=4.9u rise=1
+meas tran tphl trig v(a) val=$&half_low td=4.9u fall=1 targ v(y) val=$&half_high td=4.9u fall=1
+meas tran i_low avg i(vdd) from=9.5u to=10.5u
+meas tran i_high avg i(vdd) from=12.5u to=13.5u
+meas tran y_high find v(y) at=13u
+let tplh_ns = tplh * 1e9
+let tphl_ns = tphl * 1e9
+let idd_low_na = -i_low * 1e9
+let idd_high_na = -i_high * 1e9
+echo "tplh_ns = $&tplh_ns"
+echo "tphl_ns = $&tphl_ns"
+echo "idd_low_na = $&idd_low_na"
+echo "idd_high_na = $&idd_high_na"
+
+* lvlshift with vddl absent
+meas tran y_powerup find v(y) at=1.9u
+meas tran yb_powerup find v(yb) at=1.9u
+meas tran y_absent find v(y) at=16.5u
+meas tran yb_absent find v(yb) at=16.5u
+meas tran y_float find v(yf) at=16.5u
+meas tran yb_float find v(ybf) at=16.5u
+meas tran vddl_float find v(vlf) at=16.5u
+
+* dnshift
+meas tran tdown_lh trig v(b) val=$&half_low rise=1 targ v(yd) val=$&half_low rise=1
+meas tran tdown_hl trig v(b) val=$&half_low fall=1 targ v(yd) val=$&half_low fall=1
+meas tran yd_high find v(yd) at=5u
+meas tran yd_low find v(yd) at=8u
+meas tran ib_high avg i(vb) from=5u to=5.9u
+let tdown_lh_ns = tdown_lh * 1e9
+let tdown_hl_ns = tdown_hl * 1e9
+let ib_high_na = -ib_high * 1e9
+echo "tdown_lh_ns = $&tdown_lh_ns"
+echo "tdown_hl_ns = $&tdown_hl_ns"
+echo "ib_high_na = $&ib_high_na"
+
+* dnshift with its input undriven
+* The charged input reads high until vddl is up and the pull-down has emptied it.
+meas tran t_vddl when v(vl)=$&half_low rise=1
+meas tran t_float_low when v(ydf)=$&half_low fall=last
+meas tran yd_float find v(ydf) at=8u
+meas tran b_float find v(bf) at=8u
+let float_glitch_ns = (t_float_low - t_vddl) * 1e9
+echo "float_glitch_ns = $&float_glitch_ns"
+.endc
+.end

@@ -1,0 +1,17 @@
+* thd: distortion and gain of the whole filter for 100 mVpp at 50 kHz, after wake-up
+.include $ROOT/spice/wavefilter.inc
+.include $ROOT/benches/common_tran.inc
+Vdd vdd 0 {vdd}
+Ven en_src 0 pwl(0 0 1u 0 1.005u {vddl})
+Ren en_src en 50
+Vsig sig 0 dc {vdd/2} sin({vdd/2} 0.05 50k)
+Rsig sig in 1k
+xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
+
+.control
+set num_threads=1
+save v(out)
+tran 10n 100u 58u
+wrdata thd.txt v(out)
+.endc
+.end

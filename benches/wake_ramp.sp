@@ -1,0 +1,26 @@
+* wake_ramp: vdd ramps to its value over 100 us after en rises; ready must wait for a valid output
+.include $ROOT/spice/wavefilter.inc
+Vddl vddl 0 {vddl}
+Vclk clk_src 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+Rclk clk_src clk 50
+Cout out 0 5p
+Vdd vdd 0 pwl(0 0 1u 0 101u {vdd})
+* the bench's mid-rail and input follow the ramp
+Emid vmid_src 0 vdd 0 0.5
+Rmid vmid_src vmid 10
+Vstep sig_src vmid_src 0.05
+Rsig sig_src in 1k
+Ven en_src 0 pwl(0 0 0.5u 0 0.505u {vddl})
+Ren en_src en 50
+.include $ROOT/benches/seq.inc
+xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
+
+.control
+set num_threads=1
+save v(out) v(ready) v(vddl)
+tran 10n 170u
+wrdata wake_ramp.txt v(out) v(ready)
+let vl = vecmax(v(vddl))
+echo "logic_supply = $&vl"
+.endc
+.end
