@@ -43,3 +43,4 @@ test: all
 	  signoff run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+all: seq

@@ -17,6 +17,13 @@ xdut vdd vl 0 a y yb lvlshift
 cy y 0 200f
 cyb yb 0 200f
 
+* static current from the operating point on, input held low and high
+vddlow vddlow 0 {vdd}
+vddhigh vddhigh 0 {vdd}
+vlc vlc 0 {vddl}
+xlow vddlow vlc 0 0 ylow yblow lvlshift
+xhigh vddhigh vlc 0 vlc yhigh ybhigh lvlshift
+
 * vddl pin left floating on its rail capacitance
 xfloat vdd vlf 0 vlf yf ybf lvlshift
 cvlf vlf 0 1p
@@ -42,8 +49,8 @@ let half_high = maximum(v(vdd)) / 2
 * lvlshift delays and static current
 meas tran tplh trig v(a) val=$&half_low td=4.9u rise=1 targ v(y) val=$&half_high td=4.9u rise=1
 meas tran tphl trig v(a) val=$&half_low td=4.9u fall=1 targ v(y) val=$&half_high td=4.9u fall=1
-meas tran i_low avg i(vdd) from=9.5u to=10.5u
-meas tran i_high avg i(vdd) from=12.5u to=13.5u
+meas tran i_low avg i(vddlow) from=1u to=16u
+meas tran i_high avg i(vddhigh) from=1u to=16u
 meas tran y_high find v(y) at=13u
 let tplh_ns = tplh * 1e9
 let tphl_ns = tphl * 1e9
@@ -62,6 +69,10 @@ meas tran yb_absent find v(yb) at=16.5u
 meas tran y_float find v(yf) at=16.5u
 meas tran yb_float find v(ybf) at=16.5u
 meas tran vddl_float find v(vlf) at=16.5u
+meas tran t_vddl_off when v(vl)=$&half_low fall=1
+meas tran t_forced when v(y)=$&half_high fall=last
+let force_ns = (t_forced - t_vddl_off) * 1e9
+echo "force_ns = $&force_ns"
 
 * dnshift
 meas tran tdown_lh trig v(b) val=$&half_low rise=1 targ v(yd) val=$&half_low rise=1

@@ -3,6 +3,8 @@
 Vddl vddl 0 {vddl}
 Vclk clk_src 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 50
+Cclk clk 0 100f
+Cen en 0 100f
 Cout out 0 5p
 Vdd vdd 0 pwl(0 0 1u 0 101u {vdd})
 * the bench's mid-rail and input follow the ramp
