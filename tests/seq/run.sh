@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-build="$root/build/seq"
+build="${SIGNOFF_DIR:-$root/build/seq}"
 mkdir -p "$build"
 
 iverilog -g2012 -Wall -o "$build/wake_seq_tb.vvp" -s wake_seq_tb \

@@ -1,0 +1,68 @@
+Design notes
+============
+
+These notes keep each design failure met while building the macro, with its cause and the
+fix, and each attempt at a limit that is still missed. Figures name the bench and corner
+that made them. Runs marked "design bench" were made with ``signoff sim`` outside CI.
+
+Filter structure
+----------------
+
+The wave equivalents were first checked with ideal transconductors in a scratch deck (not
+kept): the response matched the 500 kHz Butterworth within 0.02 dB, so the signs of the
+cross-cascade are right. Node capacitance of 40 fF on every stage output then pulled the
+cutoff to 495 kHz, and the dominant-pole MIMs pull it further. Both are absorbed in Cd.
+
+With the transistor VDTA and an ideal bench bias at the current that makes g = 1, the
+first core gave a 485 kHz cutoff and a shape error of 1.2 dB at 1 MHz (design bench
+core_ac, tt). Cd was scaled by 0.985 on a side to centre the cutoff, which left 0.22 dB.
+
+The loop margins with 0.34 pF dominant-pole MIMs were 8.8, 7.5 and 8.6 dB at tt (design
+bench core_loops, ideal bias), so the MIMs were raised to 0.6 pF (20 um square). Cd was
+centred again for the added backward-wave delay, giving a 499.9 kHz cutoff and a 0.15 dB
+shape error at tt with the ideal bias.
+
+VDTA
+----
+
+Non-inverting stages let the supply ripple and built-in offset of the two stages add at x
+(-34.6 dB of vdd ripple at x, 2.6 mV). Both stages now invert, so x = +g^2 (p - n) and the
+ripple and offset of the two stages cancel at x (-97 dB at tt, design bench vdta_stage).
+
+A 40 um input pair put about 97 fF on z and its pole at 83 MHz. A 32 um pair restores
+108 MHz at a cost of about 4% in third harmonic.
+
+L = 2 um pairs raised the output resistance by 1.5 times but dropped the z pole to 30 MHz,
+so L stays at 1 um. The output resistance at z and x is 2 MOhm at tt and 1.7 MOhm at
+fast_hot, short of the 10 MOhm aimed at. The servo's replica has the same resistance, so it
+enters g, and R/ro moves by under 0.1% across the corners (vdta_stage at three corners).
+
+The tail current for g = 1 reacts steeply to the degeneration resistor (10.0 kOhm needs
+13.8 uA, 10.5 kOhm needs 15.6 uA), because the body effect scales the resistor's weight.
+
+The third harmonic of one stage at 50 mV peak is 0.055% at tt and 0.078% at slow_cold,
+against 0.07% aimed at. It meets 0.07% only at 15.5 uA a stage, which the 0.5 mA budget
+cannot carry with the bias and follower.
+
+Output follower, shifters and sequencer
+---------------------------------------
+
+The bias_ok down-shifter read an undriven input as high at slow_cold once vdd collapsed,
+because the hv PMOS is off at Vsg = 0.48 V while the NMOS still conducts. A long NMOS
+pull-down on the input, gated by vddl, fixes it. A diode in the NMOS source was tried first
+and left the internal node at 0.52 V, so the output never switched cleanly.
+
+The vddl detector's pull-up would have needed about 1.6 mm of 0.3 um channel as a plain
+PMOS stack. Two diode drops made the current swing from 0.14 nA to 127 nA across corners.
+One diode and a 6 x 40 um chain gated by vddl, with a keeper, hold it under 20 nA.
+
+In this Icarus build, ``$isunknown`` of a concatenation returned true inside a condition,
+and dynamic arrays passed to automatic tasks crashed the simulator. The testbench tests a
+vector by reduction and checks each output at a numbered clock edge.
+
+Transient benches
+-----------------
+
+The first thd run with a 50 ns step stopped with "timestep too small" at the clock input
+and then inside the clock's level shifter. The clock and enable pins now carry 100 fF of pad
+and wire load, and the transient benches keep a 10 to 20 ns step.
