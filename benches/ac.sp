@@ -6,8 +6,22 @@ Vsig sig 0 dc {vdd/2} ac 1
 Rsig sig in 1k
 xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
+* The servo holds nb on a sampled node, which a static clock leaves open. A transient with the
+* clock running settles it, and a bench source then holds that level through a huge inductor,
+* so the small-signal analysis sees the chopped operating point and no added AC path.
+Vhold hold_src 0 dc 0
+Lhold hold_src hold_l 1e6
+Rhold hold_l xdut.xbody.xbias.vh 1e12
+
 .control
 set num_threads=1
+save v(xdut.xbody.xbias.vh) v(vddl) v(out)
+tran 10n 20u
+meas tran vh_settled avg v(xdut.xbody.xbias.vh) from=17u to=20u
+alter Vhold dc = $&vh_settled
+let logic_high = v(vddl)[0]
+alter Ven dc = $&logic_high
+alter Rhold = 1e-3
 ac dec 50 1k 10meg
 let gdb = db(v(out))
 let g10k = gdb[50]

@@ -6,8 +6,20 @@ Vsig sig 0 dc {vdd/2} ac 1
 Rsig sig in 1k
 xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
+* Servo level settled by a transient, then held through a huge inductor (see the ac bench)
+Vhold hold_src 0 dc 0
+Lhold hold_src hold_l 1e6
+Rhold hold_l xdut.xbody.xbias.vh 1e12
+
 .control
 set num_threads=1
+save v(xdut.xbody.xbias.vh) v(vddl) v(out)
+tran 10n 20u
+meas tran vh_settled avg v(xdut.xbody.xbias.vh) from=17u to=20u
+alter Vhold dc = $&vh_settled
+let logic_high = v(vddl)[0]
+alter Ven dc = $&logic_high
+alter Rhold = 1e-3
 noise v(out) Vsig dec 20 1k 1meg
 setplot noise2
 let vn_uvrms = onoise_total*1e6
