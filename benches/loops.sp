@@ -41,22 +41,9 @@ alter Rhold = 1e-3
 
 * each cross-cascade loop in turn; the loop gain is positive at low frequency because each
 * loop is negative feedback
-alter La = 1g
-alter Ca = 1
-ac dec 50 1meg 10g
-let loop = -v(r1)/v(r1s)
-let ph = cph(loop)*180/pi
-let mag = db(loop)
-meas ac f180 when ph=-180 cross=1
-meas ac g180 find mag at=f180
-let gm_l1c1_db = -g180
-echo "gm_l1c1_db = $&gm_l1c1_db"
-alter La = 1n
-alter Ca = 1e-18
-
 alter Lb = 1g
 alter Cb = 1
-ac dec 50 1meg 10g
+ac dec 50 100k 10g
 let loop = -v(r2)/v(r2s)
 let ph = cph(loop)*180/pi
 let mag = db(loop)
@@ -69,7 +56,7 @@ alter Cb = 1e-18
 
 alter Lc = 1g
 alter Cc = 1
-ac dec 50 1meg 10g
+ac dec 50 100k 10g
 let loop = -v(r3)/v(r3s)
 let ph = cph(loop)*180/pi
 let mag = db(loop)
@@ -79,6 +66,19 @@ let gm_l2c2_db = -g180
 echo "gm_l2c2_db = $&gm_l2c2_db"
 alter Lc = 1n
 alter Cc = 1e-18
+
+alter La = 1g
+alter Ca = 1
+ac dec 50 100k 10g
+let loop = -v(r1)/v(r1s)
+let ph = cph(loop)*180/pi
+let mag = db(loop)
+meas ac f180 when ph=-180 cross=1
+meas ac g180 find mag at=f180
+let gm_l1c1_db = -g180
+echo "gm_l1c1_db = $&gm_l1c1_db"
+alter La = 1n
+alter Ca = 1e-18
 
 * servo loop, from the held node round to the integrator output
 alter Cs = 1

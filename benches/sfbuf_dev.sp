@@ -67,22 +67,7 @@ echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 meas tran outpd_v find v(outpd) at=60u
 
-* harmonics over two input periods
-linearize v(out) v(in)
-let window = time ge 20u
-let phase = 2 * pi * 50k * time
-let vo = v(out) - mean(v(out))
-let a1 = mean(window * vo * cos(phase)) / mean(window)
-let b1 = mean(window * vo * sin(phase)) / mean(window)
-let a2 = mean(window * vo * cos(2 * phase)) / mean(window)
-let b2 = mean(window * vo * sin(2 * phase)) / mean(window)
-let a3 = mean(window * vo * cos(3 * phase)) / mean(window)
-let b3 = mean(window * vo * sin(3 * phase)) / mean(window)
-let hd2_db = db(sqrt(a2^2 + b2^2) / sqrt(a1^2 + b1^2))
-let hd3_db = db(sqrt(a3^2 + b3^2) / sqrt(a1^2 + b1^2))
-let swing_mvpp = 4 * sqrt(a1^2 + b1^2) * 1e3
-echo "hd2_db = $&hd2_db"
-echo "hd3_db = $&hd3_db"
-echo "swing_mvpp = $&swing_mvpp"
+* harmonics of the last input period, by ngspice's own analysis, in the log
+fourier 50k v(out)
 .endc
 .end
