@@ -12,6 +12,10 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 Vhold hold_src 0 dc 0
 Lhold hold_src hold_l 1e6
 Rhold hold_l xdut.xbody.xbias.vh 1e12
+* With the node held, the static chopper phase would drive the integrator to a rail. A huge
+* inductor across its capacitor, switched in with the hold, keeps it linear at DC only.
+Lint xdut.xbody.xbias.o1 int_l 1e6
+Rint int_l xdut.xbody.xbias.o2 1e12
 
 .control
 set num_threads=1
@@ -22,6 +26,7 @@ alter Vhold dc = $&vh_settled
 let logic_high = v(vddl)[0]
 alter Ven dc = $&logic_high
 alter Rhold = 1e-3
+alter Rint = 1e-3
 ac dec 50 1k 10meg
 let gdb = db(v(out))
 let g10k = gdb[50]

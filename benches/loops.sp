@@ -19,8 +19,9 @@ Cc test r3s 1e-18
 * The servo holds nb on a sampled node, which a static clock leaves open. A transient with the
 * clock running settles it, and a bench source then holds that level through a huge inductor
 * (see the ac bench). For the servo's own margin the test signal enters at that node, and a
-* huge inductor across the integrator capacitor keeps the integrator linear at DC only,
-* because the static chopper phase reads the replica offset as gain error.
+* huge inductor across the integrator capacitor, switched in with the hold, keeps the
+* integrator linear at DC only, because the static chopper phase reads the replica offset
+* as gain error.
 Vhold hold_src 0 dc 0
 Lhold hold_src hold_l 1e6
 Rhold hold_l xdut.xbias.vh 1e12
@@ -38,6 +39,7 @@ alter Vhold dc = $&vh_settled
 let logic_high = v(vddl)[0]
 alter Ven dc = $&logic_high
 alter Rhold = 1e-3
+alter Ri = 1e-3
 
 * each cross-cascade loop in turn; the loop gain is positive at low frequency because each
 * loop is negative feedback
@@ -82,7 +84,6 @@ alter Ca = 1e-18
 
 * servo loop, from the held node round to the integrator output
 alter Cs = 1
-alter Ri = 1e-3
 ac dec 40 1k 100meg
 let loop = -v(xdut.xbias.o2)/v(xdut.xbias.vh)
 let mag = db(loop)

@@ -44,6 +44,40 @@ The third harmonic of one stage at 50 mV peak is 0.055% at tt and 0.078% at slow
 against 0.07% aimed at. It meets 0.07% only at 15.5 uA a stage, which the 0.5 mA budget
 cannot carry with the bias and follower.
 
+Bias and gain servo
+-------------------
+
+A static servo cannot hold g to 0.5% here. A replica pair of filter-stage size carries 2 to
+3 mV of offset by the kit's mismatch, and against a 50 mV step that is 5% of g in every stage
+at once, which moves the cutoff by about 27%. The servo therefore takes the replica's step
+gain with a chopped step (vmid plus and minus 30 mV, swapped by the clock), so that every
+offset that stays constant over a clock period drops out, and an integrator behind an output
+chopper sets nb through a sample-and-hold.
+
+The first chopped servo read g 1.8% high, because the replica's few-ns delay against an
+instantly switched reference leaves a transient area in each phase. The error amplifier's
+inputs are now shorted for about 100 ns after each clock edge. A single-stage integrator
+then left +0.7%: its input sat 30 mV off the mirror diode, and the output conductance made a
+constant current of it. A differential second stage holds that node at the diode level.
+Charge from a blanking switch on the output side had the same sign in both phases, so the
+blanking moved to the amplifier inputs. Unequal switch resistance in the two input paths
+left about 0.25%, which an always-on matching switch removes. A two-switch hold let 2 mV of
+clock feedthrough onto vh, and a single switch sampling once a period replaced it. The
+integrator wound up while nb was still at zero after release, so it is held in reset for
+about 1.5 us after bias_ok.
+
+With the replica, the servo sets g within 0.2% of one at tt and 0.3% at fast_hot (design
+bench cgm_bias_dev). Under eight mismatch samples at tt the replica gain spreads by 0.36%
+one sigma against the 0.2% aimed at. The likely cause, not yet tested, is that the blank
+after the rising clock edge lasts a different time from the one after the falling edge.
+
+The sample-and-hold leaves nb on a node that no static analysis can solve, so the .op of
+the first small-signal bench failed. The small-signal benches now run 20 us of transient
+with the clock running, then hold the sampled node at its settled mean through a 1 MH
+inductor, which leaves the AC response untouched. The first of these transients stopped
+with "timestep too small" at vmid in one mismatch sample. Second-order gear with a tighter
+charge tolerance (maxord=2, chgtol=1e-15) carried all eight samples.
+
 Output follower, shifters and sequencer
 ---------------------------------------
 
