@@ -1,4 +1,4 @@
-cgm_bias design bench: replica gain, tail current, settling and supply current
+gmr: gain of the servo replica and of a loaded stage, tail current, settling and supply current
 
 * a tiny shunt on every node keeps the held nodes solvable at the sampler edges
 .option rshunt=1e12
