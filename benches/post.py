@@ -77,6 +77,25 @@ def thd_db(amplitudes):
     return 20 * math.log10(rest / fundamental)
 
 
+def period_mean(time, values, period, step):
+    """Mean over the trailing clock period at each point of a uniform grid.
+
+    A clock-rate ripple is a steady-state feature of the output, not settling, so settling
+    is judged on this mean.
+    """
+    count = int(round(period / step))
+    if count < 2:
+        raise WaveError("averaging period is shorter than two grid steps")
+    grid = [time[0] + step * k for k in range(int((time[-1] - time[0]) / step) + 1)]
+    level = sample(time, values, grid)
+    out_time, out_value, running = [], [], sum(level[:count])
+    for k in range(count, len(level)):
+        out_time.append(grid[k])
+        out_value.append(running / count)
+        running += level[k] - level[k - count]
+    return out_time, out_value
+
+
 def settle_time(time, values, start, end, tolerance, final_span):
     """Time from 'start' until the wave stays within tolerance of its final value.
 
@@ -108,10 +127,11 @@ def first_rise(time, values, level):
     raise WaveError(f"no rising crossing of {level:g}")
 
 
-def ready_margin(time, out, ready, level, tolerance, final_span):
-    """Time from a valid output (settled to tolerance from t = 0) to ready rising."""
-    valid, _ = settle_time(time, out, time[0], time[-1], tolerance, final_span)
-    return first_rise(time, ready, level) - (time[0] + valid)
+def ready_margin(time, out, ready, level, tolerance, final_span, period):
+    """Time from a valid output (its clock-period mean settled to tolerance) to ready rising."""
+    mean_time, mean_value = period_mean(time, out, period, period / 200)
+    valid, _ = settle_time(mean_time, mean_value, mean_time[0], mean_time[-1], tolerance, final_span)
+    return first_rise(time, ready, level) - (mean_time[0] + valid)
 
 
 def main(argv):
@@ -131,16 +151,19 @@ def main(argv):
         amplitude = harmonics(time, columns[0], f0, periods, 1)[0]
         print(f"psrr_100k_db = {20 * math.log10(peak / amplitude):.2f}")
     elif kind == "settle":
-        # post.py settle FILE START END TOLERANCE FINAL_SPAN
-        start, end, tolerance, span = (float(v) for v in argv[3:7])
-        seconds, _ = settle_time(time, columns[0], start, end, tolerance, span)
+        # post.py settle FILE START END TOLERANCE FINAL_SPAN CLOCK_PERIOD
+        start, end, tolerance, span, period = (float(v) for v in argv[3:8])
+        mean_time, mean_value = period_mean(time, columns[0], period, period / 200)
+        seconds, final = settle_time(mean_time, mean_value, start, end, tolerance, span)
+        ripple = [v for t, v in zip(time, columns[0]) if end - span <= t <= end]
         print(f"settle_us = {seconds * 1e6:.3f}")
+        print(f"ripple_mvpp = {(max(ripple) - min(ripple)) * 1e3:.3f}")
     elif kind == "ready":
-        # post.py ready FILE LOGIC_SUPPLY TOLERANCE FINAL_SPAN: out, then ready
-        supply, tolerance, span = (float(v) for v in argv[3:6])
+        # post.py ready FILE LOGIC_SUPPLY TOLERANCE FINAL_SPAN CLOCK_PERIOD: out, then ready
+        supply, tolerance, span, period = (float(v) for v in argv[3:7])
         if len(columns) < 2:
             raise WaveError("ready needs the output and ready columns")
-        margin = ready_margin(time, columns[0], columns[1], supply / 2, tolerance, span)
+        margin = ready_margin(time, columns[0], columns[1], supply / 2, tolerance, span, period)
         print(f"ready_margin_us = {margin * 1e6:.3f}")
     else:
         raise WaveError(f"unknown figure kind {kind}")

@@ -1,7 +1,7 @@
 * psrr: 100 mVpp at 100 kHz on vdd with the sequencer clock running, input at vmid
 .include $ROOT/spice/wavefilter.inc
 .include $ROOT/benches/common_tran.inc
-Vdd vdd 0 dc {vdd} sin({vdd} 0.05 100k 30u)
+Vdd vdd 0 dc {vdd} sin({vdd} 0.05 100k 20u)
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vddl})
 Ren en_src en 50
 Vsig sig 0 {vdd/2}
@@ -11,7 +11,7 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 .control
 set num_threads=1
 save v(out)
-tran 10n 100u 58u
+tran 20n 80u 38u
 wrdata psrr.txt v(out)
 .endc
 .end

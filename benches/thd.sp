@@ -11,7 +11,7 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 .control
 set num_threads=1
 save v(out)
-tran 10n 100u 58u
+tran 20n 80u 38u
 wrdata thd.txt v(out)
 .endc
 .end

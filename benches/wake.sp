@@ -3,26 +3,26 @@
 .include $ROOT/spice/wavefilter.inc
 .include $ROOT/benches/common_tran.inc
 Vdd vdd 0 {vdd}
-Ven en_src 0 pwl(0 0 5u 0 5.005u {vddl} 70u {vddl} 70.005u 0)
+Ven en_src 0 pwl(0 0 2u 0 2.005u {vddl} 45u {vddl} 45.005u 0)
 Ren en_src en 50
-Vsig sig 0 pwl(0 {vdd/2+0.05} 45u {vdd/2+0.05} 45.1u {vdd/2})
+Vsig sig 0 pwl(0 {vdd/2+0.05} 30u {vdd/2+0.05} 30.1u {vdd/2})
 Rsig sig in 1k
 xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
 save v(out) i(Vdd) v(bias_ok) v(vddl) v(en) v(ready)
-tran 10n 100u
+tran 10n 65u
 wrdata wake.txt v(out)
-meas tran idd avg i(Vdd) from=55u to=69u
-meas tran ipd avg i(Vdd) from=90u to=100u
-meas tran okmax max v(bias_ok) from=0 to=100u
+meas tran idd avg i(Vdd) from=38u to=44u
+meas tran ipd avg i(Vdd) from=58u to=65u
+meas tran okmax max v(bias_ok) from=0 to=65u
 let half = vecmax(v(vddl))/2
 meas tran t_ready when v(ready)=$&half rise=1
 let idd_ua = -idd*1e6
 let ipd_na = -ipd*1e9
 let bias_ok_peak_ratio = okmax/vecmax(v(vddl))
-let ready_us = t_ready*1e6 - 5
+let ready_us = t_ready*1e6 - 2
 echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 echo "bias_ok_peak_ratio = $&bias_ok_peak_ratio"

@@ -20,7 +20,7 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 .control
 set num_threads=1
 save v(out) v(ready) v(vddl)
-tran 10n 170u
+tran 20n 140u
 wrdata wake_ramp.txt v(out) v(ready)
 let vl = vecmax(v(vddl))
 echo "logic_supply = $&vl"

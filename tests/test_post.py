@@ -138,20 +138,40 @@ class Ready(unittest.TestCase):
     def test_margin_sign_and_size(self):
         valid = 2e-6 * math.log(1.05 / 0.5e-3)
         time, out, ready = self.waves(30e-6)
-        margin = post.ready_margin(time, out, ready, 0.6, 0.5e-3, 2e-6)
-        self.assertAlmostEqual(margin, 30e-6 - valid, delta=30e-9)
+        margin = post.ready_margin(time, out, ready, 0.6, 0.5e-3, 2e-6, 1e-6)
+        self.assertAlmostEqual(margin, 30e-6 - valid - 0.5e-6, delta=60e-9)
         time, out, ready = self.waves(10e-6)
-        margin = post.ready_margin(time, out, ready, 0.6, 0.5e-3, 2e-6)
-        self.assertAlmostEqual(margin, 10e-6 - valid, delta=30e-9)
+        margin = post.ready_margin(time, out, ready, 0.6, 0.5e-3, 2e-6, 1e-6)
+        self.assertAlmostEqual(margin, 10e-6 - valid - 0.5e-6, delta=60e-9)
         self.assertLess(margin, 0)
 
     def test_falling_edge_is_not_a_rise(self):
         time, out, ready = self.waves(30e-6)
         falling = [1.2 - v for v in ready]
         with self.assertRaises(post.WaveError):
-            post.ready_margin(time, out, falling, 0.6, 0.5e-3, 2e-6)
+            post.ready_margin(time, out, falling, 0.6, 0.5e-3, 2e-6, 1e-6)
 
     def test_ready_never_rises_fails(self):
         time, out, _ = self.waves(30e-6)
         with self.assertRaises(post.WaveError):
-            post.ready_margin(time, out, [0.0] * len(time), 0.6, 0.5e-3, 2e-6)
+            post.ready_margin(time, out, [0.0] * len(time), 0.6, 0.5e-3, 2e-6, 1e-6)
+
+
+class ClockRipple(unittest.TestCase):
+    def test_ripple_is_averaged_out_but_settling_is_kept(self):
+        step, tau = 5e-9, 1e-6
+        time = [k * step for k in range(int(40e-6 / step) + 1)]
+        values = [2.7 + (1.65 - 2.7) * math.exp(-(t - 2e-6) / tau) if t >= 2e-6 else 1.65 for t in time]
+        values = [v + (0.0004 if (t % 1e-6) < 0.2e-6 else -0.0001) for t, v in zip(time, values)]
+        with self.assertRaises(post.WaveError):
+            post.settle_time(time, values, 2e-6, 40e-6, 0.3e-3, 2e-6)
+        mean_time, mean_value = post.period_mean(time, values, 1e-6, 5e-9)
+        seconds, final = post.settle_time(mean_time, mean_value, 2e-6, 40e-6, 0.3e-3, 2e-6)
+        # the trailing mean lags the exponential by about half a period
+        expected = tau * math.log(1.05 / 0.3e-3) + 0.5e-6
+        self.assertAlmostEqual(seconds, expected, delta=0.1e-6)
+        self.assertAlmostEqual(final, 2.7, delta=1e-5)
+
+    def test_period_too_short_fails(self):
+        with self.assertRaises(post.WaveError):
+            post.period_mean([0, 1e-9, 2e-9], [0, 0, 0], 1e-9, 1e-9)
