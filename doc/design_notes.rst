@@ -100,3 +100,25 @@ Transient benches
 The first thd run with a 50 ns step stopped with "timestep too small" at the clock input
 and then inside the clock's level shifter. The clock and enable pins now carry 100 fF of pad
 and wire load, and the transient benches keep a 10 to 20 ns step.
+
+Whole filter at typical
+-----------------------
+
+With every block as transistors and the servo settled, the ac bench gives a 498.1 kHz
+cutoff, 48.6 dB at 2 MHz, a 0.066 dB shape error and -0.11 dB of gain at tt. Over eight
+mismatch samples the cutoff spreads from 486 to 518 kHz and the shape error from 0.10 to
+0.70 dB (design run of the ac bench, tt, eight samples). The loop bench gives 8.8, 7.5 and
+8.6 dB of gain margin for the L1 to C1, C1 to L2 and L2 to C2 loops, and 55.6 degrees of
+phase margin for the servo, at tt.
+
+The first wake run (tt) found three faults, all still open:
+
+- The output carries a 0.7 mVpp ripple at the clock rate. The servo's sampler disturbs nb
+  once a period, and every stage passes the disturbance on. Settling is therefore judged on
+  the output's mean over each clock period, which reached 0.5 mV of final 12.6 us after
+  release. The ripple itself is printed by the wake bench as ripple_mvpp.
+- The power-down current is 483 nA at tt. The clock keeps running in power-down, and the
+  clock's level shifter in the macro still toggles its latch and output stage. Gating the
+  clock ahead of the shifter is the fix.
+- bias_ok reaches 1.063 times vddl for a few ns on its edges, by feedthrough in the
+  down-shifter. The high level itself sits at vddl.

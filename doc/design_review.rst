@@ -20,7 +20,9 @@ that covers it. Where the covering run has not been made yet, the entry says so.
      - serious
      - The constant-gm bias is closed by a servo on a replica stage loaded by its own port
        resistor unit, and g is budgeted within 0.5%.
-     - gmr bench at tt, slow_cold and fast_hot; rows passband_gain and shape_typical.
+     - gmr bench, run once: replica gain 0.99807 (tt), 1.0003 (slow_cold), 0.99724
+       (fast_hot), and a separate loaded stage 0.99838, 1.0005, 0.99762; rows
+       passband_gain and shape_typical.
    * - Output resistance of 2 MOhm at each z and x node gives -1.2 dB of passband gain, and
        the follower's 0.97 takes it to -1.5 dB.
      - serious
@@ -76,8 +78,11 @@ that covers it. Where the covering run has not been made yet, the entry says so.
    * - The servo reads the replica's own input offset as gain error: a filter-size replica
        pair has a few mV of offset, and 2.5 mV puts g 5% off in every stage.
      - serious
-     - See the bias section of the design notes.
-     - shape_typical with eight mismatch samples; gmr bench under mismatch.
+     - The replica's step is chopped by the clock (vmid plus and minus 30 mV), so the servo
+       integrates the step gain and every constant offset drops out. The replica gain
+       spreads by 0.36% one sigma over eight samples at tt, against 0.2% aimed at.
+     - row shape_typical with eight mismatch samples (0.10 to 0.70 dB, ac bench, tt, design
+       run); gmr bench under mismatch.
    * - bias_ok from the vdd domain would drive the 1.2 V sequencer inputs to 3.6 V.
      - serious
      - A down-shifter (dnshift) made of hv devices on vddl carries bias_ok, and it reads
