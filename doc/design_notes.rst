@@ -76,7 +76,9 @@ the first small-signal bench failed. The small-signal benches now run 20 us of t
 with the clock running, then hold the sampled node at its settled mean through a 1 MH
 inductor, which leaves the AC response untouched. The first of these transients stopped
 with "timestep too small" at vmid in one mismatch sample. Second-order gear with a tighter
-charge tolerance (maxord=2, chgtol=1e-15) carried all eight samples.
+charge tolerance (maxord=2, chgtol=1e-15) carried all eight samples. At slow_cold the
+power-down operating point itself then failed at vmid. A 1 TOhm shunt on every node
+(rshunt=1e12) solves it; it adds a few pA a node, well under a nanoampere in all.
 
 Output follower, shifters and sequencer
 ---------------------------------------
