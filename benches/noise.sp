@@ -17,7 +17,6 @@ Rint int_l xdut.xbody.xbias.o2 1e12
 
 .control
 set num_threads=1
-save v(xdut.xbody.xbias.vh) v(vddl) v(out)
 tran 10n 20u
 meas tran vh_settled avg v(xdut.xbody.xbias.vh) from=17u to=20u
 alter Vhold dc = $&vh_settled

@@ -3,12 +3,17 @@
 Vdd vdd 0 {vdd}
 Vmid vmid_src 0 {vdd/2}
 Rmid vmid_src vmid 10
-Vddl vddl 0 pwl(0 {vddl} 20u {vddl} 21u 0)
-* logic outputs held high from the logic supply, so they fall with it
-Ren vddl bias_en 2k
-Rrel vddl release 2k
-Vclk clk_src 0 0
+Vddl vddl 0 pwl(0 {vddl} 30u {vddl} 31u 0)
+
+* logic outputs and the clock swing to the logic supply, so they fall with it
+Vwake wake 0 pwl(0 0 1u 0 1.005u 1)
+Vtick tick 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+Ben en_src 0 V = v(vddl) * v(wake)
+Ren en_src bias_en 2k
+Rrel en_src release 2k
+Bclk clk_src 0 V = v(vddl) * v(tick)
 Rclk clk_src clk 50
+Cclk clk 0 100f
 Vsig sig 0 {vdd/2}
 Rsig sig in 1k
 Cout out 0 5p
@@ -18,7 +23,7 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 set num_threads=1
 save i(Vdd)
 tran 10n 80u
-meas tran ion avg i(Vdd) from=10u to=19u
+meas tran ion avg i(Vdd) from=20u to=29u
 meas tran ioff avg i(Vdd) from=60u to=80u
 let idd_with_vddl_ua = -ion*1e6
 let ipd_no_vddl_na = -ioff*1e9

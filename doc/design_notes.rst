@@ -78,7 +78,11 @@ inductor, which leaves the AC response untouched. The first of these transients 
 with "timestep too small" at vmid in one mismatch sample. Second-order gear with a tighter
 charge tolerance (maxord=2, chgtol=1e-15) carried all eight samples. At slow_cold the
 power-down operating point itself then failed at vmid. A 1 TOhm shunt on every node
-(rshunt=1e12) solves it; it adds a few pA a node, well under a nanoampere in all.
+(rshunt=1e12) solved it in a full run, but the same shunt lost the operating point of two of
+the eight tt mismatch samples (shape 55.7 dB, gain -148 dB: the analysis after the settling
+transient found the power-down state). The shunt was dropped, all eight samples hold again
+(0.10 to 0.70 dB), and the slow_cold rows of the small-signal benches stay on the pending
+list until the operating point converges there without it.
 
 Output follower, shifters and sequencer
 ---------------------------------------
@@ -122,5 +126,9 @@ The first wake run (tt) found three faults, all still open:
 - The power-down current is 483 nA at tt. The clock keeps running in power-down, and the
   clock's level shifter in the macro still toggles its latch and output stage. Gating the
   clock ahead of the shifter is the fix.
+- The first vddl_loss bench tied bias_en to vddl from the operating point, so the servo
+  never started and the "running" current read 17.7 uA. The bench now wakes the filter from
+  power-down with the clock running from vddl; it draws 690.7 uA before vddl falls and
+  13.6 nA after (fast_hot).
 - bias_ok reaches 1.063 times vddl for a few ns on its edges, by feedthrough in the
   down-shifter. The high level itself sits at vddl.

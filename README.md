@@ -29,7 +29,37 @@ cap_cmim. A constant-gm bias with a chopped replica servo holds each stage's gai
 
 ## Results
 
-RESULTS_TABLE
+Figures are schematic simulations (every block as transistors, estimated wire loads, no
+layout yet). They come from the full `signoff run` of commit f133b35, whose solver options
+held a 1 TOhm node shunt that was dropped afterwards, except the eight mismatch samples,
+which come from `signoff sim signoff/wavefilter.toml ac --corner tt --samples 8` on the
+options now committed. Rows in bold are not met; signoff/pending gives the reason for each.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| cutoff (kHz) | 400 to 625 | 498.1 | 422.6 | 596.1 |
+| stopband at 2 MHz (dB) | at least 38 | 48.6 | 54.8 | 42.2 |
+| shape, 8 mismatch samples (dB) | at most 1.0 | 0.10 to 0.70 | | |
+| passband gain at 50 kHz (dB) | -1 to 1 | -0.31 | -0.08 | -0.36 |
+| **THD, 100 mVpp at 50 kHz (dB)** | at most -40 | -42.3 | **-39.3** | -47.0 |
+| PSRR at 100 kHz (dB) | at least 30 | 33.6 | 35.1 | 31.6 |
+| settling to 0.5 mV (us) | at most 20 | 12.6 | 12.6 | 12.6 |
+| supply current (uA) | at most 500 at tt | 477.9 | | |
+| **power-down current (nA)** | at most 200 at fast_hot | 488 | 346 | **718** |
+| loop L1 to C1 gain margin (dB) | at least 6 | 8.9 | 9.2 | 8.4 |
+| loop C1 to L2 gain margin (dB) | at least 6 | 7.5 | 7.3 | 7.6 |
+| loop L2 to C2 gain margin (dB) | at least 6 | 8.6 | 8.9 | 8.1 |
+| servo phase margin (deg) | at least 45 | 55.6 | 65.6 | 53.7 |
+| bias start-up (us) | at most 5 | 2.64 | 4.63 | 4.54 |
+| sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
+| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 13.6 |
+| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 182.9 | | |
+
+Not yet built: the real-number model, the sequencer's routed flow, the drawn L1 equivalent,
+the planted faults, the cutoff trim and the high-pass output. The power-down row without
+vddl and the noise come from `signoff sim` runs of the committed benches (vddl_loss at
+fast_hot, noise at tt). The noise is a .noise estimate with the servo's sampled node held at
+its settled level, so the sampler's own noise is not in it.
 
 ## Using it
 
