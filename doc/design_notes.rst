@@ -80,9 +80,12 @@ charge tolerance (maxord=2, chgtol=1e-15) carried all eight samples. At slow_col
 power-down operating point itself then failed at vmid. A 1 TOhm shunt on every node
 (rshunt=1e12) solved it in a full run, but the same shunt lost the operating point of two of
 the eight tt mismatch samples (shape 55.7 dB, gain -148 dB: the analysis after the settling
-transient found the power-down state). The shunt was dropped, all eight samples hold again
-(0.10 to 0.70 dB), and the slow_cold rows of the small-signal benches stay on the pending
-list until the operating point converges there without it.
+transient found the power-down state). Without the shunt all eight samples hold (0.10 to 0.70 dB)
+but slow_cold fails, and with it slow_cold holds but two samples are lost. The shunt is kept,
+so that every corner is measured, and shape_typical stays on the pending list until the
+analysis after the settling transient keeps the awake state in every sample. The printed
+state of a lost sample had bias_en at 0 V, which points at the altered enable source not
+taking effect in that analysis; this has not been tested further.
 
 Output follower, shifters and sequencer
 ---------------------------------------
