@@ -53,13 +53,13 @@ signoff/pending gives the reason for each.
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
 | **ready after a valid output, vdd ramping (us), project row** | at least 0 | **-65.6** | **-39.2** | **-52.9** |
 | **bias_ok peak over vddl, project row** | at most 1.05 | **1.063** | **1.060** | 1.050 |
-| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 13.6 |
+| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 17.3 |
 | output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 182.9 | | |
 
 Not yet built: the real-number model, the sequencer's routed flow, the drawn L1 equivalent,
 the planted faults, the cutoff trim and the high-pass output. The power-down row without
-vddl and the noise come from `signoff sim` runs of the benches as committed but without the
-node shunt (vddl_loss at fast_hot, noise at tt). Without the shunt the same ac bench holds
+vddl comes from a `signoff sim` run of the vddl_loss bench as committed (fast_hot), and the
+noise from a run of the noise bench without the node shunt (tt). Without the shunt the same ac bench holds
 all eight samples at 0.10 to 0.70 dB at tt, but its slow_cold operating point fails. The noise is a .noise estimate with the servo's sampled node held at
 its settled level, so the sampler's own noise is not in it.
 
