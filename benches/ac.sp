@@ -5,17 +5,7 @@
 Vsig sig 0 dc {vdd/2} ac 1
 Rsig sig in 1k
 xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
-
-* The servo holds nb on a sampled node, which a static clock leaves open. A transient with the
-* clock running settles it, and a bench source then holds that level through a huge inductor,
-* so the small-signal analysis sees the chopped operating point and no added AC path.
-Vhold hold_src 0 dc 0
-Lhold hold_src hold_l 1e6
-Rhold hold_l xdut.xbody.xbias.vh 1e12
-* With the node held, the static chopper phase would drive the integrator to a rail. A huge
-* inductor across its capacitor, switched in with the hold, keeps it linear at DC only.
-Lint xdut.xbody.xbias.o1 int_l 1e6
-Rint int_l xdut.xbody.xbias.o2 1e12
+.include $ROOT/benches/servo_hold.inc
 
 .control
 set num_threads=1
