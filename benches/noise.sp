@@ -9,37 +9,24 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
-tran 10n 20u
-meas tran vh_settled avg v(xdut.xbody.xbias.vh) from=17u to=20u
-let supply = v(vdd)[0]
+* The record ends in the clock's low half, the level that the clock keeps in the analyses
+* below, so the solver starts from a state close to the held one.
+tran 10n 20.25u
+meas tran vh_settled avg v(xdut.xbody.xbias.vh) from=17.25u to=20.25u
 let logic_high = v(vddl)[0]
-let mid = supply/2
 set vh_settled = "$&vh_settled"
-set supply = "$&supply"
 set logic_high = "$&logic_high"
-set mid = "$&mid"
 
 * awake operating point
-* From the transient's last state the solver fails in some mismatch samples, and its fallback
-* ramps each source from its level at time zero, which leaves the enable in power-down. We
-* first solve with every source at zero, so the awake point starts as a fresh analysis does,
-* and give the enable one level at every time, so a failed solve stops the run.
-alter Vdd dc = 0
-alter Vddl dc = 0
-alter Vmid dc = 0
-alter Vsig dc = 0
-alter Vrel dc = 0
-op
-alter Vdd dc = $supply
-alter Vddl dc = $logic_high
-alter Vmid dc = $mid
-alter Vsig dc = $mid
-alter Vrel dc = $logic_high
+* The enable gets one level at every time, because the solver's fallback ramps each source
+* from its level at time zero, which would leave the filter in power-down. The holds close
+* through 1 kOhm, a short for the gate and integrator nodes they tie, because closing them
+* through milliohms left the matrix too ill-conditioned to solve in some mismatch samples.
 alter Vhold dc = $vh_settled
 alter Ven dc = $logic_high
 alter @Ven[pwl] = [ 0 $logic_high 1 $logic_high ]
-alter Rhold = 1e-3
-alter Rint = 1e-3
+alter Rhold = 1k
+alter Rint = 1k
 noise v(out) Vsig dec 20 1k 1meg
 setplot noise2
 let vn_uvrms = onoise_total*1e6

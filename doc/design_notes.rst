@@ -78,14 +78,27 @@ inductor, which leaves the AC response untouched. The first of these transients 
 with "timestep too small" at vmid in one mismatch sample. Second-order gear with a tighter
 charge tolerance (maxord=2, chgtol=1e-15) carried all eight samples. At slow_cold the
 power-down operating point itself then failed at vmid. A 1 TOhm shunt on every node
-(rshunt=1e12) solved it in a full run, but the same shunt lost the operating point of two of
-the eight tt mismatch samples (shape 55.7 dB, gain -148 dB: the analysis after the settling
-transient found the power-down state). Without the shunt all eight samples hold (0.10 to 0.70 dB)
-but slow_cold fails, and with it slow_cold holds but two samples are lost. The shunt is kept,
-so that every corner is measured, and shape_typical stays on the pending list until the
-analysis after the settling transient keeps the awake state in every sample. The printed
-state of a lost sample had bias_en at 0 V, which points at the altered enable source not
-taking effect in that analysis; this has not been tested further.
+(rshunt=1e12) solved it in a full run, but two of the eight tt mismatch samples then lost
+the awake state in the analysis after the settling transient (shape 55.7 dB, gain -148 dB).
+
+Printing the operating point of a lost sample (tt, sample 1, ac bench copied out of the
+signoff run) showed the cause. Starting from the transient's last state, Newton iteration,
+both gmin stepping methods and source stepping all failed. ngspice then fell back to its
+transient operating point, which ramps each source from its value at time zero. The enable
+source is low at time zero, so the fallback settled in power-down. The same deck solved the
+awake point at once from a fresh start, and only the start differed, so the rshunt option
+was not the cause.
+
+Two more attempts each left one or two samples unsolved, in copies of the bench run outside
+signoff. A solve with every source at zero ahead of the awake point held all eight tt samples
+but lost fast_hot sample 6. Holding the nodes by inductors alone, with no switched resistor,
+stopped the settling transient of tt sample 7 at the wake edge. What carries every case tried
+is a better-conditioned start. The holds now close through 1 kOhm instead of 1 mOhm, which
+is still a short for the gate and integrator nodes they tie, and the transient ends in the
+clock's low half (20.25 us), which is the level that the clock keeps in the analysis. The
+enable source also gets the high level at every time, so a failed solve stops the run rather
+than measuring a power-down filter. The three hard cases (tt samples 1 and 7, fast_hot sample 6)
+then solved by dynamic gmin stepping and gave 503.0, 488.4 and 605.8 kHz.
 
 Output follower, shifters and sequencer
 ---------------------------------------
