@@ -148,3 +148,14 @@ The first wake run (tt) found three faults, all still open:
   13.6 nA after (fast_hot).
 - bias_ok reaches 1.063 times vddl for a few ns on its edges, by feedthrough in the
   down-shifter. The high level itself sits at vddl.
+
+CI time
+-------
+
+The whole of ``bash .ci/run`` on a clean clone of fb3b0bd took 57 minutes on 8 cores, with
+every small-signal sample solved in the awake state (shape 0.10 to 0.70 dB over the eight tt
+samples). The run folders' log times give each bench's wall time at one corner. The longest
+are wake_ramp (27 to 28 minutes at each corner), thd and psrr (22 to 25 minutes), and wake (13
+to 16 minutes). The ac, loops and noise benches take 3 to 4 minutes each and startup under 3.
+The specification aims at 30 minutes, so the transient records still have to be shortened.
+

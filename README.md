@@ -30,15 +30,15 @@ cap_cmim. A constant-gm bias with a chopped replica servo holds each stage's gai
 ## Results
 
 Figures are schematic simulations (every block as transistors, estimated wire loads, no
-layout yet). They come from the full `signoff run` of commit f133b35, whose solver options
-(with a 1 TOhm node shunt) are the ones committed. Rows in bold are not met;
-signoff/pending gives the reason for each.
+layout yet). They come from one `bash .ci/run` on a clean clone of commit fb3b0bd, whose
+`signoff run` took 57 minutes on 8 cores. Rows in bold are not met, and signoff/pending
+gives the reason for each.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | cutoff (kHz) | 400 to 625 | 498.1 | 422.6 | 596.1 |
 | stopband at 2 MHz (dB) | at least 38 | 48.6 | 54.8 | 42.2 |
-| **shape, 8 mismatch samples (dB)** | at most 1.0 | **0.10 to 0.70 in six; two lost their operating point** | | |
+| shape, 8 mismatch samples (dB) | at most 1.0 | 0.10 to 0.70 | | |
 | passband gain at 50 kHz (dB) | -1 to 1 | -0.31 | -0.08 | -0.36 |
 | **THD, 100 mVpp at 50 kHz (dB)** | at most -40 | -42.3 | **-39.3** | -47.0 |
 | PSRR at 100 kHz (dB) | at least 30 | 33.6 | 35.1 | 31.6 |
@@ -51,17 +51,15 @@ signoff/pending gives the reason for each.
 | servo phase margin (deg) | at least 45 | 55.6 | 65.6 | 53.7 |
 | bias start-up (us) | at most 5 | 2.64 | 4.63 | 4.54 |
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
-| **ready after a valid output, vdd ramping (us), project row** | at least 0 | **-65.6** | **-39.2** | **-52.9** |
+| **ready after a valid output, vdd ramping (us), project row** | at least 0 | **-52.9** | **-39.2** | **-65.6** |
 | **bias_ok peak over vddl, project row** | at most 1.05 | **1.063** | **1.060** | 1.050 |
 | power-down without vddl (nA), project row | at most 200 at fast_hot | | | 17.3 |
 | output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 182.9 | | |
 
 Not yet built: the real-number model, the sequencer's routed flow, the drawn L1 equivalent,
-the planted faults, the cutoff trim and the high-pass output. The power-down row without
-vddl comes from a `signoff sim` run of the vddl_loss bench as committed (fast_hot), and the
-noise from a run of the noise bench without the node shunt (tt). Without the shunt the same ac bench holds
-all eight samples at 0.10 to 0.70 dB at tt, but its slow_cold operating point fails. The noise is a .noise estimate with the servo's sampled node held at
-its settled level, so the sampler's own noise is not in it.
+the planted faults, the cutoff trim and the high-pass output. The noise is a .noise estimate
+with the servo's sampled node held at its settled level, so the sampler's own noise is not
+in it.
 
 ## Using it
 
