@@ -14,17 +14,15 @@ set num_threads=1
 tran 10n 20.25u
 meas tran vh_settled avg v(xdut.xbody.xbias.vh) from=17.25u to=20.25u
 let logic_high = v(vddl)[0]
-set vh_settled = "$&vh_settled"
-set logic_high = "$&logic_high"
 
 * awake operating point
 * The enable gets one level at every time, because the solver's fallback ramps each source
 * from its level at time zero, which would leave the filter in power-down. The holds close
 * through 1 kOhm, a short for the gate and integrator nodes they tie, because closing them
 * through milliohms left the matrix too ill-conditioned to solve in some mismatch samples.
-alter Vhold dc = $vh_settled
-alter Ven dc = $logic_high
-alter @Ven[pwl] = [ 0 $logic_high 1 $logic_high ]
+alter Vhold dc = $&vh_settled
+alter Ven dc = $&logic_high
+alter @Ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
 alter Rhold = 1k
 alter Rint = 1k
 noise v(out) Vsig dec 20 1k 1meg

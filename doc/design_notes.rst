@@ -89,7 +89,7 @@ source is low at time zero, so the fallback settled in power-down. The same deck
 awake point at once from a fresh start, and only the start differed, so the rshunt option
 was not the cause.
 
-Two more attempts each left one or two samples unsolved, in copies of the bench run outside
+Two more attempts each left one case unsolved, in copies of the bench run outside
 signoff. A solve with every source at zero ahead of the awake point held all eight tt samples
 but lost fast_hot sample 6. Holding the nodes by inductors alone, with no switched resistor,
 stopped the settling transient of tt sample 7 at the wake edge. What carries every case tried
