@@ -4,15 +4,17 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := $(basename $(notdir $(wildcard cells/*.cell)))
-SCHEMATICS := $(CELLS:%=build/sch/%.sch)
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+GENERATED := $(basename $(notdir $(wildcard cells/*.cell)))
+SHEETS := $(basename $(notdir $(wildcard cells/*.sch)))
+SCHEMATICS := $(GENERATED:%=build/sch/%.sch)
+NETLISTS := $(SHEETS:%=build/xschem/%.spice)
 
 .PHONY: all netlists schematics test clean
 
 all: netlists schematics
 
-# Schematics typed out from the cell descriptions, compared with the committed ones by signoff
+# Schematics typed out from the cell descriptions, compared with the committed ones by signoff;
+# the servo's sheets are drawn and have no description
 schematics: $(SCHEMATICS)
 
 build/sch/%.sch: cells/%.cell tools/cellgen.py

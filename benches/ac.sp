@@ -9,11 +9,11 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
-save v(xdut.xbody.xbias.vh) v(vddl) v(out)
-* The record ends in the clock's low half, the level that the clock keeps in the analyses
+save v(xdut.xbody.xbias.xint.vh) v(vddl) v(out)
+* The record ends in the clock's high half, the level that the clock keeps in the analyses
 * below, so the solver starts from a state close to the held one.
-tran 10n 20.25u
-meas tran vh_settled avg v(xdut.xbody.xbias.vh) from=17.25u to=20.25u
+tran 10n 20.75u
+meas tran vh_settled avg v(xdut.xbody.xbias.xint.vh) from=17.75u to=20.75u
 let logic_high = v(vddl)[0]
 
 * awake operating point
@@ -24,6 +24,8 @@ let logic_high = v(vddl)[0]
 alter Vhold dc = $&vh_settled
 alter Ven dc = $&logic_high
 alter @Ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
+alter Vclk dc = $&logic_high
+alter @Vclk[pulse] = [ $&logic_high $&logic_high 0 5n 5n 495n 1u ]
 alter Rhold = 1k
 alter Rint = 1k
 ac dec 50 1k 10meg

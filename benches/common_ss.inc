@@ -9,6 +9,8 @@ Ven en_src 0 dc 0 pwl(0 0 1u 0 1.005u {vddl})
 Ren en_src bias_en 50
 Vrel rel_src 0 {vddl}
 Rrel rel_src release 50
-Vclk clk_src 0 dc 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+* clock duty, the share of the 1 us period that the clock is high
+.param duty=0.5
+Vclk clk_src 0 dc 0 pulse(0 {vddl} 0.5u 5n 5n {duty*1e-6-5e-9} 1u)
 Rclk clk_src clk 50
 Cout out 0 5p

@@ -1,85 +1,41 @@
 gmr: gain of the servo replica and of a loaded stage, tail current, settling and supply current
+.include $ROOT/benches/tail_load.inc
+.include $ROOT/spice/cgm_bias.spice
 
 * a tiny shunt on every node keeps the held nodes solvable at the sampler edges
 .option rshunt=1e12
+
+.param duty=0.5 gap_at=1 gap_len=12.5u tstop=40u
 
 * supplies and mid-rail
 vdd vdd 0 {vdd}
 vmids vmids 0 {vdd/2}
 rmid vmids vmid 10
 
-* power-down released at 2 us, sequencer clock at vdd level
+* power-down released at 2 us
 vpd pds 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
 rpd pds pd 50
-vck cks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+
+* sequencer clock at vdd level, with a duty cycle and an optional gap held low
+vcku cku 0 pulse(0 1 0.5u 5n 5n {duty*1u-5n} 1u)
+vgate gate 0 pwl(0 1 {gap_at} 1 {gap_at+1n} 0 {gap_at+gap_len} 0 {gap_at+gap_len+1n} 1)
+bck cks 0 v=v(cku)*v(gate)*{vdd}
 rck cks ck 50
 
 xdut vdd 0 vmid pd ck nb ok cgm_bias
+* wire loads of the power-down and clock lines across the macro
+cpd pd 0 20f
+cck ck 0 20f
 cok ok 0 10f
 
-* the 56 tail units of the filter, drains near the pairs' common source
+* the filter's 113 tail units, drains near the pairs' common source
 vtd tds 0 {vdd/2-0.75}
 vtm tds td 0
-xt1 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt2 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt3 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt4 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt5 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt6 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt7 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt8 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt9 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt10 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt11 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt12 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt13 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt14 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt15 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt16 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt17 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt18 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt19 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt20 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt21 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt22 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt23 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt24 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt25 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt26 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt27 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt28 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt29 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt30 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt31 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt32 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt33 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt34 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt35 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt36 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt37 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt38 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt39 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt40 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt41 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt42 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt43 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt44 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt45 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt46 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt47 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt48 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt49 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt50 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt51 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt52 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt53 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt54 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt55 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
-xt56 td nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
+xload td nb 0 tail_load
 cnb nb 0 200f
 
-* probe VDTA on nb with its port resistors, stepped by +-4 mV once the servo has settled
-vdif dif 0 pwl(0 0 21u 0 21.005u 4m 22u 4m 22.005u -4m)
+* probe VDTA on nb with its port resistors, stepped by +-4 mV at the end
+vdif dif 0 pwl(0 0 {tstop-2u} 0 {tstop-2u+5n} 4m {tstop-1u} 4m {tstop-1u+5n} -4m)
 ep p vmid dif 0 0.5
 en n vmid dif 0 -0.5
 vddp vddp 0 {vdd}
@@ -90,19 +46,24 @@ cz z 0 30f
 cx x 0 30f
 
 .control
-save v(xdut.rz) v(xdut.pr) v(xdut.nr) v(z) v(p) v(n) v(ok) v(nb) i(vtm) i(vdd)
-tran 2n 23u 0 5n
+save v(xdut.xreplica.rz) v(xdut.xreplica.pr) v(xdut.xreplica.nr) v(z) v(ok) v(nb) v(xdut.xint.vh) v(xdut.xint.o2) i(vtm) i(vdd)
+tran 2n 40u 0 5n
+let tend = 40e-6
 
 * currents: tail unit, bias cell while running, bias cell in power-down
-let itail = i(vtm)/56
+let itail = i(vtm)/113
 let idd = -i(vdd)
-meas tran i_tail find itail at=20.99u
-meas tran idd_avg avg idd from=18u to=20u
+meas tran i_tail avg itail from=36u to=38u
+meas tran i_tail_max max itail from=36u to=38u
+meas tran i_tail_min min itail from=36u to=38u
+meas tran idd_avg avg idd from=36u to=38u
 meas tran ipd_avg avg idd from=0.6u to=1.6u
 let i_tail_ua = i_tail*1e6
+let ripple_pct = (i_tail_max - i_tail_min)/i_tail*100
 let idd_ua = idd_avg*1e6
 let ipd_na = ipd_avg*1e9
 echo "i_tail_ua = $&i_tail_ua"
+echo "tail_ripple_pct = $&ripple_pct"
 echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 
@@ -111,38 +72,34 @@ meas tran t_ok when v(ok)=1.65 rise=1
 let t_ok_us = t_ok*1e6 - 2
 echo "t_ok_us = $&t_ok_us"
 
-* replica gain from the settled ends of both chopper phases, once a period
-let rz = v(xdut.rz)
-let vd = v(xdut.pr) - v(xdut.nr)
-let gper = vector(19)
+* replica gain from the settled ends of two successive chopper phases, each one clock period
+let rz = v(xdut.xreplica.rz)
+let vd = v(xdut.xreplica.pr) - v(xdut.xreplica.nr)
+let nph = floor((tend - 3e-6)/1e-6)
+let gper = vector(nph)
+let tail_us = vector(nph)
 let k = 0
-repeat 19
-  let th = (k + 2)*1e-6 - 5e-9
-  let tl = (k + 2)*1e-6 + 0.5e-6 - 5e-9
-  meas tran zh find rz at=th
-  meas tran zl find rz at=tl
-  meas tran dh find vd at=th
-  meas tran dl find vd at=tl
-  let gper[k] = -(zh - zl)/(dh - dl)
+repeat $&nph
+  let t1 = (k + 2.5)*1e-6 - 5e-9
+  let t0 = t1 - 1e-6
+  meas tran z1 find rz at=t1
+  meas tran z0 find rz at=t0
+  meas tran d1 find vd at=t1
+  meas tran d0 find vd at=t0
+  meas tran it find itail at=t1
+  if abs(d1 - d0) > 1e-3
+    let gper[k] = -(z1 - z0)/(d1 - d0)
+  end
+  let tail_us[k] = it*1e6
   let k = k + 1
 end
-let g_rep = gper[18]
+print gper tail_us
+let g_rep = gper[nph-3]
 echo "g_rep = $&g_rep"
 
-* settling of the replica gain to 0.1% of its final value, from power-down release
-let t_g_us = 0
-let k = 0
-repeat 19
-  if abs(gper[k] - g_rep) > 1e-3*g_rep
-    let t_g_us = k + 1.5
-  end
-  let k = k + 1
-end
-echo "t_g_us = $&t_g_us"
-
 * small-signal gain of the probe stage, offset removed by the two-sided step
-meas tran zp find v(z) at=21.99u
-meas tran zn find v(z) at=22.99u
+meas tran zp find v(z) at=38.99u
+meas tran zn find v(z) at=39.99u
 let g_stage = -(zp - zn)/8m
 echo "g_stage = $&g_stage"
 .endc

@@ -1,5 +1,5 @@
 * loops: gain margin of each delay-free cross-cascade loop, opened at the gate that closes it,
-* and phase margin of the bias servo
+* and the bias servo's kick response
 .include $ROOT/spice/wavefilter.inc
 .include $ROOT/benches/common_ss.inc
 Vsig in 0 {vdd/2}
@@ -16,28 +16,29 @@ Cb test r2s 1e-18
 Lc r3 r3s 1n
 Cc test r3s 1e-18
 
-* The servo holds nb on a sampled node, which a static clock leaves open. A transient with the
-* clock running settles it, and a bench source then holds that level through a huge inductor
-* (see the ac bench). For the servo's own margin the test signal enters at that node, and a
-* huge inductor across the integrator capacitor, switched in with the hold, keeps the
-* integrator linear at DC only, because the static chopper phase reads the replica offset
-* as gain error.
+* The servo holds nb on a sampled node. A transient with the clock running settles it, and a
+* bench source then holds that level through a huge inductor (see the ac bench), with the clock
+* resting high so that the windows are shut and the sampler is open.
+Ikick 0 xdut.xbias.xint.o1 pwl(0 0 10.2u 0 10.201u 0.12u 10.3u 0.12u 10.301u 0)
 Vhold hold_src 0 dc 0
 Lhold hold_src hold_l 1e6
-Rhold hold_l xdut.xbias.vh 1e12
-Cs test servo_t 1e-18
-Rs servo_t xdut.xbias.vh 1e-3
-Li xdut.xbias.o1 int_l 1e6
-Ri int_l xdut.xbias.o2 1e12
+Rhold hold_l xdut.xbias.xint.vh 1e12
+Li xdut.xbias.xint.o1 int_l 1e6
+Ri int_l xdut.xbias.xint.o2 1e12
 
 .control
 set num_threads=1
-save v(xdut.xbias.vh) v(vddl) v(r1) v(r1s) v(r2) v(r2s) v(r3) v(r3s) v(xdut.xbias.o2)
-* The record ends in the clock's low half, the level that the clock keeps in the analyses
+save v(xdut.xbias.xint.vh) v(vddl) v(r1) v(r1s) v(r2) v(r2s) v(r3) v(r3s) v(xdut.xbias.xint.o2)
+* The record ends in the clock's high half, the level that the clock keeps in the analyses
 * below, so the solver starts from a state close to the held one.
-tran 10n 20.25u
-meas tran vh_settled avg v(xdut.xbias.vh) from=17.25u to=20.25u
+tran 10n 20.75u
+meas tran vh_settled avg v(xdut.xbias.xint.vh) from=17.75u to=20.75u
 let logic_high = v(vddl)[0]
+
+* servo margin
+* The servo is a sampled loop that moves vh once every two clock periods. A 12 fC test charge
+* into the integrator at 10.2 us kicks vh by about 8 mV, and post.py fits the recovery.
+wrdata servo.txt v(xdut.xbias.xint.vh)
 
 * awake operating point
 * The enable gets one level at every time, because the solver's fallback ramps each source
@@ -47,6 +48,8 @@ let logic_high = v(vddl)[0]
 alter Vhold dc = $&vh_settled
 alter Ven dc = $&logic_high
 alter @Ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
+alter Vclk dc = $&logic_high
+alter @Vclk[pulse] = [ $&logic_high $&logic_high 0 5n 5n 495n 1u ]
 alter Rhold = 1k
 alter Ri = 1k
 
@@ -91,17 +94,5 @@ echo "gm_l1c1_db = $&gm_l1c1_db"
 alter La = 1n
 alter Ca = 1e-18
 
-* servo loop, from the held node round to the integrator output
-alter Cs = 1
-ac dec 40 1k 100meg
-let loop = -v(xdut.xbias.o2)/v(xdut.xbias.vh)
-let mag = db(loop)
-let ph = cph(loop)*180/pi
-meas ac f_unity when mag=0 cross=1
-meas ac ph_unity find ph at=f_unity
-* The sampler holds for a whole clock period, half a period of delay that the small-signal
-* analysis cannot see, so that phase is taken off.
-let pm_bias_deg = 180 + ph_unity - 360*f_unity*0.5e-6
-echo "pm_bias_deg = $&pm_bias_deg"
 .endc
 .end

@@ -134,9 +134,69 @@ def ready_margin(time, out, ready, level, tolerance, final_span, period):
     return first_rise(time, ready, level) - (mean_time[0] + valid)
 
 
+def clock_gap(time, out, ready, level, tolerance, final_span, period, restart):
+    """Figures of a clock stop, on the clock-period mean of the output.
+
+    Returns the time that ready is high while the output lies more than tolerance from its
+    final value, and the time from the restart until the output is back within tolerance with
+    ready high for the rest of the record.
+    """
+    mean_time, mean_value = period_mean(time, out, period, period / 200)
+    step = mean_time[1] - mean_time[0]
+    end = mean_time[-1]
+    if not mean_time[0] <= restart < end - final_span:
+        raise WaveError(f"restart at {restart:g} s is not inside the record before the final span")
+    tail = [v for t, v in zip(mean_time, mean_value) if t >= end - final_span]
+    final = sum(tail) / len(tail)
+    high = [v > level for v in sample(time, ready, mean_time)]
+    inside = [abs(v - final) <= tolerance for v in mean_value]
+
+    early = step * sum(1 for on, good in zip(high, inside) if on and not good)
+
+    last_bad = None
+    for t, on, good in zip(mean_time, high, inside):
+        if t >= restart and not (on and good):
+            last_bad = t
+    if last_bad is None:
+        return early, 0.0, final
+    if last_bad >= end - final_span:
+        raise WaveError("the output is not settled with ready high by the final span")
+    return early, last_bad + step - restart, final
+
+
+def servo_margin(held, kick_from):
+    """Phase margin of the sampled servo from its held values around a test kick.
+
+    held holds vh once per update. The kick is the largest step at or after index kick_from.
+    The recovery is fitted by e[n+1] = e[n] - a e[n] - b e[n-1], taking the level before the
+    kick as the loop's rest point, and the loop gain L(z) = (a z + b) / (z (z - 1)) is then
+    swept round the unit circle. Returns the margin in degrees, a and b.
+    """
+    if kick_from < 1 or kick_from > len(held) - 4:
+        raise WaveError("too few held values around the kick")
+    steps = [b - a for a, b in zip(held, held[1:])]
+    kick = max(range(kick_from - 1, len(steps) - 2), key=lambda k: abs(steps[k]))
+    rest = held[kick]
+    e0, e1, e2 = (held[kick + n] - rest for n in (1, 2, 3))
+    if e0 == 0:
+        raise WaveError("no kick in the held values")
+    a = (e0 - e1) / e0
+    b = ((1 - a) * e1 - e2) / e0
+    for k in range(1, 20001):
+        theta = math.pi * k / 20000
+        z = complex(math.cos(theta), math.sin(theta))
+        loop = (a * z + b) / (z * (z - 1))
+        if abs(loop) <= 1:
+            phase = math.degrees(math.atan2(loop.imag, loop.real))
+            if phase > 0:
+                phase -= 360
+            return 180 + phase, a, b
+    return 0.0, a, b
+
+
 def main(argv):
     if len(argv) < 3:
-        raise WaveError("usage: post.py thd|psrr|settle|ready FILE [options]")
+        raise WaveError("usage: post.py thd|psrr|settle|ready|gap|servo FILE [options]")
     kind, path = argv[1], argv[2]
     time, columns = read_wrdata(path)
     if kind == "thd":
@@ -165,6 +225,25 @@ def main(argv):
             raise WaveError("ready needs the output and ready columns")
         margin = ready_margin(time, columns[0], columns[1], supply / 2, tolerance, span, period)
         print(f"ready_margin_us = {margin * 1e6:.3f}")
+    elif kind == "gap":
+        # post.py gap FILE LOGIC_SUPPLY RESTART TOLERANCE FINAL_SPAN CLOCK_PERIOD: out - vmid, then ready
+        supply, restart, tolerance, span, period = (float(v) for v in argv[3:8])
+        if len(columns) < 2:
+            raise WaveError("gap needs the output and ready columns")
+        early, recovery, _ = clock_gap(time, columns[0], columns[1], supply / 2, tolerance, span, period, restart)
+        print(f"ready_unsettled_us = {early * 1e6:.3f}")
+        print(f"restart_settle_us = {recovery * 1e6:.3f}")
+    elif kind == "servo":
+        # post.py servo FILE FIRST UPDATE COUNT KICK_AFTER: vh, held between updates
+        first, update = float(argv[3]), float(argv[4])
+        count, kick_after = int(argv[5]), float(argv[6])
+        at = [first + update * k for k in range(count)]
+        held = sample(time, columns[0], at)
+        kick_from = sum(1 for t in at if t < kick_after)
+        margin, a, b = servo_margin(held, kick_from)
+        print(f"servo_a = {a:.4f}")
+        print(f"servo_b = {b:.4f}")
+        print(f"pm_bias_deg = {margin:.2f}")
     else:
         raise WaveError(f"unknown figure kind {kind}")
 

@@ -1,4 +1,4 @@
-* thd: distortion and gain of the whole filter for 100 mVpp at 50 kHz, after wake-up
+* thd: distortion, gain and clock spurs of the whole filter for 100 mVpp at 50 kHz, after wake-up
 .include $ROOT/spice/wavefilter.inc
 .include $ROOT/benches/common_tran.inc
 Vdd vdd 0 {vdd}
@@ -10,8 +10,9 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vmid)
 tran 20n 80u 38u
 wrdata thd.txt v(out)
 .endc
+.include $ROOT/benches/spur.inc
 .end

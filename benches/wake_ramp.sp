@@ -19,9 +19,11 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
-save v(out) v(ready) v(vddl)
+save v(out) v(vmid) v(ready) v(vddl)
 tran 20n 140u
-wrdata wake_ramp.txt v(out) v(ready)
+* The input is referred to vmid, which rides on the ramp, so the output is judged against it.
+let vo = v(out) - v(vmid)
+wrdata wake_ramp.txt vo v(ready)
 let vl = vecmax(v(vddl))
 echo "logic_supply = $&vl"
 .endc

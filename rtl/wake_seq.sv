@@ -1,7 +1,8 @@
 // Wake-up sequencer of the wave filter, clocked from clk on the 1.2 V supply.
 // A rising en passes a two-flop synchroniser and asserts bias_en. Once bias_ok
 // has passed its own two-flop synchroniser, 8 clock cycles are counted, then
-// release_gate is asserted and ready follows one cycle later. A falling en
+// release_gate is asserted, and ready follows 4 cycles later, once the released
+// output has settled. A falling en
 // clears every output at once, and a falling bias_ok clears release_gate and
 // ready at once, both without the clock.
 `timescale 1ns / 1ps
@@ -9,7 +10,8 @@
 // The port named release in the filter is release_gate here, because release
 // is a reserved word of Verilog.
 module wake_seq #(
-    parameter int WAIT_CYCLES = 8
+    parameter int WAIT_CYCLES = 8,
+    parameter int READY_CYCLES = 4
 ) (
     input  logic clk,
     input  logic en,
@@ -19,7 +21,8 @@ module wake_seq #(
     output logic ready
 );
 
-  localparam int COUNT_BITS = $clog2(WAIT_CYCLES);
+  localparam int LAST = WAIT_CYCLES + READY_CYCLES - 1;
+  localparam int COUNT_BITS = $clog2(LAST + 1);
 
   logic en_meta;
   logic ok_meta;
@@ -48,9 +51,9 @@ module wake_seq #(
       release_gate <= 1'b0;
       ready <= 1'b0;
     end else if (ok_sync) begin
-      if (count != COUNT_BITS'(WAIT_CYCLES - 1)) count <= count + 1'b1;
-      else release_gate <= 1'b1;
-      ready <= release_gate;
+      if (count != COUNT_BITS'(LAST)) count <= count + 1'b1;
+      if (count >= COUNT_BITS'(WAIT_CYCLES - 1)) release_gate <= 1'b1;
+      if (count == COUNT_BITS'(LAST)) ready <= 1'b1;
     end
 
 endmodule

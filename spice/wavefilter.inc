@@ -6,4 +6,5 @@
 .include $ROOT/spice/wave_c1.spice
 .include $ROOT/spice/wave_l2.spice
 .include $ROOT/spice/wave_c2.spice
+.include $ROOT/spice/cgm_bias.spice
 .include $ROOT/spice/wavefilter.spice

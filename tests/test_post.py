@@ -124,9 +124,6 @@ class Files(unittest.TestCase):
             self.assertEqual(result.stdout, "")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class Ready(unittest.TestCase):
     def waves(self, ready_at, rise=2e-6):
@@ -175,3 +172,223 @@ class ClockRipple(unittest.TestCase):
     def test_period_too_short_fails(self):
         with self.assertRaises(post.WaveError):
             post.period_mean([0, 1e-9, 2e-9], [0, 0, 0], 1e-9, 1e-9)
+
+
+class ClockGap(unittest.TestCase):
+    FINAL = 0.048
+
+    def waves(self, ready_rise=3e-6, ready_low=(21e-6, 33e-6), dip=(20e-6, 30e-6), final=FINAL, end=50e-6):
+        """The output steps to its final value at 5 us and dips by 10% during the dip window."""
+        time = [k * 10e-9 for k in range(int(round(end / 10e-9)) + 1)]
+        out, ready = [], []
+        for t in time:
+            level = 0.0 if t < 5e-6 else final * (0.9 if dip[0] <= t < dip[1] else 1.0)
+            out.append(level)
+            on = t >= ready_rise and not ready_low[0] <= t < ready_low[1]
+            ready.append(1.2 if on else 0.0)
+        return time, out, ready
+
+    def figures(self, *args, **kwargs):
+        time, out, ready = self.waves(*args, **kwargs)
+        return post.clock_gap(time, out, ready, 0.6, 0.48e-3, 2e-6, 1e-6, 28e-6)
+
+    def test_known_figures(self):
+        # The 1 us mean enters the 1% band 0.99 us after the step, leaves it 0.1 us into the
+        # 10% dip and comes back 0.9 us after the dip ends.
+        early, recovery, final = self.figures()
+        self.assertAlmostEqual(early, (5.99e-6 - 3e-6) + (21e-6 - 20.1e-6), delta=30e-9)
+        self.assertAlmostEqual(recovery, 33e-6 - 28e-6, delta=30e-9)
+        self.assertAlmostEqual(final, self.FINAL, delta=1e-9)
+
+    def test_later_of_ready_and_output_counts(self):
+        _, ready_later, _ = self.figures(ready_low=(21e-6, 33e-6), dip=(20e-6, 30e-6))
+        _, output_later, _ = self.figures(ready_low=(21e-6, 30e-6), dip=(20e-6, 32e-6))
+        self.assertAlmostEqual(ready_later, 5e-6, delta=30e-9)
+        self.assertAlmostEqual(output_later, 32.9e-6 - 28e-6, delta=30e-9)
+
+    def test_ready_through_the_dip_counts_whole(self):
+        early, recovery, _ = self.figures(ready_low=(0, 0))
+        self.assertAlmostEqual(early, 2.99e-6 + (30.9e-6 - 20.1e-6), delta=30e-9)
+        self.assertAlmostEqual(recovery, 30.9e-6 - 28e-6, delta=30e-9)
+
+    def test_negative_output(self):
+        early, recovery, final = self.figures(final=-self.FINAL)
+        self.assertAlmostEqual(final, -self.FINAL, delta=1e-9)
+        self.assertAlmostEqual(early, 3.89e-6, delta=30e-9)
+        self.assertAlmostEqual(recovery, 5e-6, delta=30e-9)
+
+    def test_undisturbed_is_zero(self):
+        early, recovery, _ = self.figures(ready_rise=7e-6, ready_low=(0, 0), dip=(0, 0))
+        self.assertEqual(early, 0)
+        self.assertEqual(recovery, 0)
+
+    def test_no_recovery_fails(self):
+        with self.assertRaises(post.WaveError):
+            self.figures(ready_low=(21e-6, 60e-6))
+
+    def test_restart_outside_record_fails(self):
+        time, out, ready = self.waves()
+        with self.assertRaises(post.WaveError):
+            post.clock_gap(time, out, ready, 0.6, 0.48e-3, 2e-6, 1e-6, 49e-6)
+
+    def test_offset_output_keeps_its_band(self):
+        # A level shift of the whole output must not widen the band.
+        time, out, ready = self.waves()
+        shifted = [v + 0.85 for v in out]
+        early, recovery, final = post.clock_gap(time, shifted, ready, 0.6, 0.48e-3, 2e-6, 1e-6, 28e-6)
+        self.assertAlmostEqual(final, 0.85 + self.FINAL, delta=1e-9)
+        self.assertAlmostEqual(early, 3.89e-6, delta=30e-9)
+        self.assertAlmostEqual(recovery, 5e-6, delta=30e-9)
+
+    def run_gap(self, path, *extra):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "gap", path,
+                               "1.2", "28e-6", "0.48e-3", "2e-6", "1e-6", *extra], capture_output=True, text=True)
+
+    def test_gap_command(self):
+        time, out, ready = self.waves()
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "clock_gap.txt")
+            with open(path, "w") as handle:
+                for t, v, r in zip(time, out, ready):
+                    handle.write(f" {t:.12e}  {v:.12e}  {t:.12e}  {r:.12e}\n")
+            result = self.run_gap(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["ready_unsettled_us"]), 3.89, delta=0.03)
+        self.assertAlmostEqual(float(figures["restart_settle_us"]), 5.0, delta=0.03)
+
+    def test_missing_ready_column_fails(self):
+        time, out, _ = self.waves()
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "clock_gap.txt")
+            write(path, time, out)
+            result = self.run_gap(path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_missing_file_and_arguments_fail(self):
+        self.assertNotEqual(self.run_gap("/nonexistent/clock_gap.txt").returncode, 0)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "clock_gap.txt")
+            write(path, *self.waves()[:2])
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "gap", path, "1.2"],
+                                    capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
+
+class ClockSpur(unittest.TestCase):
+    """benches/spur.inc, run by ngspice on known tones around a 50 mV fundamental."""
+
+    def spurs(self, below, clock, above):
+        deck = f"""* known spurs
+Vmid vmid 0 1.65
+Vfund a vmid sin(0 0.05 50k)
+Vbelow b a sin(0 {below} 950k)
+Vclock c b sin(0 {clock} 1meg)
+Vabove out c sin(0 {above} 1.05meg)
+Rload out 0 1k
+.control
+tran 20n 80u 38u
+.endc
+.include {os.path.join(ROOT, "benches", "spur.inc")}
+.end
+"""
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "spur.sp")
+            with open(path, "w") as handle:
+                handle.write(deck)
+            result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        return {name: float(value) for name, value in
+                (line.split(" = ") for line in result.stdout.splitlines() if line.startswith("spur_"))}
+
+    def expect(self, figures, below, clock, above):
+        for name, amplitude in (("below", below), ("clock", clock), ("above", above)):
+            self.assertAlmostEqual(figures[f"spur_{name}_db"], 20 * math.log10(0.05 / amplitude), delta=0.05)
+        self.assertAlmostEqual(figures["spur_db"], 20 * math.log10(0.05 / max(below, clock, above)), delta=0.05)
+
+    def test_clock_is_worst(self):
+        self.expect(self.spurs(50e-6, 100e-6, 25e-6), 50e-6, 100e-6, 25e-6)
+
+    def test_each_side_is_worst(self):
+        self.expect(self.spurs(200e-6, 50e-6, 10e-6), 200e-6, 50e-6, 10e-6)
+        self.expect(self.spurs(10e-6, 50e-6, 200e-6), 10e-6, 50e-6, 200e-6)
+
+
+def held_recovery(a, b, kick=-0.01, before=6, after=8, rest=2.47):
+    """Held values of a sampled loop e[n+1] = e[n] - a e[n] - b e[n-1] kicked once."""
+    held = [rest] * before
+    previous, error = 0.0, kick
+    held.append(rest + error)
+    for _ in range(after):
+        previous, error = error, error - a * error - b * previous
+        held.append(rest + error)
+    return held
+
+
+class ServoMargin(unittest.TestCase):
+    def test_first_order_known_margins(self):
+        # L(z) = lambda / (z - 1) has 90 - asin(lambda / 2) degrees
+        margin, a, b = post.servo_margin(held_recovery(1.0, 0.0), 3)
+        self.assertAlmostEqual(margin, 60.0, delta=0.05)
+        self.assertAlmostEqual(a, 1.0, delta=1e-9)
+        margin, _, _ = post.servo_margin(held_recovery(0.5, 0.0), 3)
+        self.assertAlmostEqual(margin, 75.52, delta=0.05)
+
+    def test_second_order_against_bisection(self):
+        a, b = 0.3, 0.35
+        low, high = 1e-6, math.pi
+        for _ in range(80):
+            middle = (low + high) / 2
+            z = complex(math.cos(middle), math.sin(middle))
+            if abs((a * z + b) / (z * (z - 1))) > 1:
+                low = middle
+            else:
+                high = middle
+        z = complex(math.cos(high), math.sin(high))
+        loop = (a * z + b) / (z * (z - 1))
+        expected = 180 + math.degrees(math.atan2(loop.imag, loop.real)) - 360 * (loop.imag > 0)
+        margin, fitted_a, fitted_b = post.servo_margin(held_recovery(a, b), 3)
+        self.assertAlmostEqual(fitted_b, b, delta=1e-9)
+        self.assertAlmostEqual(margin, expected, delta=0.05)
+
+    def test_sign_of_kick_does_not_matter(self):
+        up, _, _ = post.servo_margin(held_recovery(0.7, 0.1, kick=0.01), 3)
+        down, _, _ = post.servo_margin(held_recovery(0.7, 0.1, kick=-0.01), 3)
+        self.assertAlmostEqual(up, down, delta=1e-6)
+
+    def test_earlier_wake_step_is_not_the_kick(self):
+        held = [3.3, 2.5] + held_recovery(1.0, 0.0, before=5)
+        margin, _, _ = post.servo_margin(held, 4)
+        self.assertAlmostEqual(margin, 60.0, delta=0.05)
+
+    def test_unstable_loop_has_no_margin(self):
+        margin, _, _ = post.servo_margin(held_recovery(2.5, 0.0, kick=-0.001, after=4), 3)
+        self.assertEqual(margin, 0.0)
+
+    def test_too_few_values_fail(self):
+        with self.assertRaises(post.WaveError):
+            post.servo_margin([2.47, 2.46, 2.465], 1)
+
+    def test_servo_command_and_missing_file(self):
+        held = held_recovery(0.5, 0.0)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "servo.txt")
+            time = [k * 1e-7 for k in range(int(len(held) * 20) + 1)]
+            values = [held[min(int(t / 2e-6 + 1e-9), len(held) - 1)] for t in time]
+            write(path, time, values)
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"),
+                                     "servo", path, "1e-6", "2e-6", str(len(held) - 1), "8e-6"],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("pm_bias_deg = 75.52", result.stdout)
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"),
+                                     "servo", os.path.join(folder, "none.txt"), "1e-6", "2e-6", "10", "8e-6"],
+                                    capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -97,7 +97,7 @@ module wake_seq_tb;
     end
     mid_cycle();
     bias_ok = 1'b1;
-    expect_run({step, ", bias_ok synchroniser and count"}, 11, 1, 10, 11);
+    expect_run({step, ", bias_ok synchroniser and count"}, 14, 1, 10, 14);
   endtask
 
   task automatic drop_en(input string step);
@@ -171,7 +171,7 @@ module wake_seq_tb;
     expect_outputs("bias_ok low, bias_en held", 3'b100);
     mid_cycle();
     bias_ok = 1'b1;
-    expect_run("bias_ok returns", 11, 1, 10, 11);
+    expect_run("bias_ok returns", 14, 1, 10, 14);
 
     mid_cycle();
     en = 1'b1;
@@ -215,7 +215,7 @@ module wake_seq_tb;
     en = 1'b0;
     #1 expect_outputs("low glitch, at once", 3'b000);
     #(PERIOD / 5) en = 1'b1;
-    expect_run("after a low glitch, bias_ok held high", 13, 2, 12, 13);
+    expect_run("after a low glitch, bias_ok held high", 16, 2, 12, 16);
     power_down();
 
     watching = 1'b0;
