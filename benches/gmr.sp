@@ -5,10 +5,10 @@ gmr: gain of the servo replica and of a loaded stage, tail current, settling and
 * a tiny shunt on every node keeps the held nodes solvable at the sampler edges
 .option rshunt=1e12
 
-.param duty=0.5 gap_at=1 gap_len=12.5u tstop=40u
+.param duty=0.5 gap_at=1 gap_len=12.5u tstop=40u rip=0
 
 * supplies and mid-rail
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} sin({vdd} {rip} 100k 20u)
 vmids vmids 0 {vdd/2}
 rmid vmids vmid 10
 
@@ -22,7 +22,7 @@ vgate gate 0 pwl(0 1 {gap_at} 1 {gap_at+1n} 0 {gap_at+gap_len} 0 {gap_at+gap_len
 bck cks 0 v=v(cku)*v(gate)*{vdd}
 rck cks ck 50
 
-xdut vdd 0 vmid pd ck nb ok cgm_bias
+xdut vdd 0 vmid pd ck nb ok vgn cgm_bias
 * wire loads of the power-down and clock lines across the macro
 cpd pd 0 20f
 cck ck 0 20f
@@ -64,6 +64,10 @@ let idd_ua = idd_avg*1e6
 let ipd_na = ipd_avg*1e9
 echo "i_tail_ua = $&i_tail_ua"
 echo "tail_ripple_pct = $&ripple_pct"
+meas tran rip_max max itail from=26u to=36u
+meas tran rip_min min itail from=26u to=36u
+let supply_ripple_pct = (rip_max - rip_min)/i_tail*100
+echo "supply_ripple_pct = $&supply_ripple_pct"
 echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 

@@ -9,10 +9,10 @@ vddpd vddpd 0 {vdd}
 vmids vmids 0 {vdd/2}
 rmid vmids vmid 10
 
-* tail gate line from an ideal current into one tail unit
+* core gate line from an ideal current into a copy of the core's XM1, half the follower's unit
 vbias vbias 0 {vdd}
-ibias vbias nb {iunit}
-xref nb nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
+ibias vbias vgn {iunit/2}
+xref vgn vgn 0 0 sg13_hv_nmos w=10u l=1u ng=1
 
 * control levels
 vhigh high 0 {vdd}
@@ -22,14 +22,14 @@ vin ins 0 dc {vdd/2} ac 1 sin({vdd/2} 50m 50k 0 0 0)
 rin ins in 20k
 
 * released follower
-xon vdd 0 vmid nb 0 high 0 in out sfbuf
+xon vdd 0 vmid vgn 0 high 0 in out sfbuf
 cout out 0 5p
 
 * follower waiting with its gate held at vmid
-xwait vddw 0 vmid nb 0 0 high in outw sfbuf
+xwait vddw 0 vmid vgn 0 0 high in outw sfbuf
 coutw outw 0 5p
 
-* power-down, nb at vss
+* power-down, vgn at vss
 xpd vddpd 0 vmid 0 high 0 high in outpd sfbuf
 coutpd outpd 0 5p
 

@@ -13,7 +13,7 @@ vpda pdsa 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 rpda pdsa pda 50
 vcka cksa 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rcka cksa cka 50
-xa vdda 0 vmida pda cka nba oka cgm_bias
+xa vdda 0 vmida pda cka nba oka vgna cgm_bias
 * wire loads of the power-down and clock lines across the macro
 cpda pda 0 20f
 ccka cka 0 20f
@@ -30,7 +30,7 @@ vpdb pdb 0 0
 vcku cku 0 pulse(0 1 0.5u 5n 5n 495n 1u)
 bckb cksb 0 v=v(cku)*v(vddb)
 rckb cksb ckb 50
-xb vddb 0 vmidb pdb ckb nbb okb cgm_bias
+xb vddb 0 vmidb pdb ckb nbb okb vgnb cgm_bias
 cpdb pdb 0 20f
 cckb ckb 0 20f
 rtdb1 vddb tdsb 20

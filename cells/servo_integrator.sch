@@ -189,13 +189,15 @@ T {XE16: copy of XM1,
 2 uA tail} 560 330 0 0 0.2 0.2 {}
 N 640 -160 1080 -160 {lab=o2}
 C {lab_wire.sym} 900 -160 0 0 {name=l21 sig_type=std_logic lab=o2}
-C {sg13g2_pr/cap_cmim.sym} 840 -70 2 0 {name=E17 model=cap_cmim spiceprefix=X w=24.5u l=24.5u m=1 hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 840 -70 2 0 {name=E17 model=cap_cmim spiceprefix=X w=30u l=30u m=1 hide_texts=true}
 N 840 -160 840 -100 {lab=o2}
 N 840 -40 840 20 {lab=o1}
 T {XE17 cap_cmim
-24.5u x 24.5u} 850 -35 0 0 0.2 0.2 {}
-T {XE17: 0.9 pF Miller cap, each update
-takes out about half of the error} 760 50 0 0 0.2 0.2 {}
+30u x 30u} 850 -35 0 0 0.2 0.2 {}
+T {XE17: 1.35 pF Miller cap, each update
+takes out about 40% of the error, slow
+enough that the servo follows little
+of a 100 kHz supply ripple} 760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -70 2 0 {name=E18 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
 N 1000 -160 1000 -100 {lab=o2}
 N 1000 -40 1000 20 {lab=o1}
@@ -365,12 +367,12 @@ N 1620 -510 1620 -390 {lab=ts}
 C {lab_wire.sym} 1620 -440 0 0 {name=l33 sig_type=std_logic lab=ts}
 T {XT2: 20 kOhm sets
 the servo gain} 1770 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -360 0 0 {name=T1 model=sg13_hv_pmos spiceprefix=X w=62u l=2u ng=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -360 0 0 {name=T1 model=sg13_hv_pmos spiceprefix=X w=64u l=2u ng=4}
 N 1620 -360 1700 -360 {lab=vdd}
 C {lab_pin.sym} 1700 -360 0 1 {name=l34 sig_type=std_logic lab=vdd}
 N 1540 -160 1540 -360 {lab=vh}
 N 1540 -360 1580 -360 {lab=vh}
-T {XT1: trim, 62u x 2u, about 90% of
+T {XT1: trim, 64u x 2u, about 90% of
 the locked current at the reset
 level of vh at every corner} 1660 -290 0 0 0.2 0.2 {}
 N 1620 -330 1620 250 {lab=nb}
@@ -401,7 +403,7 @@ N 1940 100 1940 170 {lab=nb}
 N 1940 230 1940 640 {lab=vss}
 T {tail line
 in the cell} 1960 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -320 0 0 {name=P4 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -320 0 0 {name=P4 model=sg13_hv_pmos spiceprefix=X w=0.5u l=5u ng=1}
 N 1480 -350 1480 -640 {lab=vdd}
 N 1480 -290 1480 -160 {lab=vh}
 N 1480 -320 1490 -320 {lab=vdd}
@@ -409,8 +411,9 @@ N 1490 -320 1490 -350 {lab=vdd}
 N 1490 -350 1480 -350 {lab=vdd}
 N 1440 -320 1410 -320 {lab=pdb}
 C {lab_pin.sym} 1410 -320 0 0 {name=l36 sig_type=std_logic lab=pdb}
-T {XP4: trim off} 1400 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -60 0 1 {name=P5 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
+T {XP4: trim off; 5 um keeps its
+leakage onto the held vh small} 1400 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -60 0 1 {name=P5 model=sg13_hv_pmos spiceprefix=X w=0.5u l=5u ng=1}
 N 700 -90 700 -640 {lab=vdd}
 N 700 -30 700 20 {lab=o1}
 N 700 -60 690 -60 {lab=vdd}
@@ -436,7 +439,8 @@ N 330 -370 320 -370 {lab=vdd}
 N 280 -340 260 -340 {lab=pdb}
 C {lab_pin.sym} 260 -340 0 0 {name=l39 sig_type=std_logic lab=pdb}
 T {XP5, XP6, XP10: pull o1, ng and m2
-to vdd in power-down} 40 -620 0 0 0.2 0.2 {}
+to vdd in power-down; XP5 is 5 um
+long for the same reason as XP4} 40 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -660 -100 0 0 {name=CP19 model=cparasitic C=2f spiceprefix=X}
 N -660 -160 -580 -160 {lab=x1}
 N -660 -160 -660 -130 {lab=x1}

@@ -66,8 +66,8 @@ clock feedthrough onto vh, and a single switch sampling once a period replaced i
 integrator wound up while nb was still at zero after release, so it is held in reset for
 about 1.5 us after bias_ok.
 
-With the replica, the servo sets g within 0.2% of one at tt and 0.3% at fast_hot (design
-bench cgm_bias_dev). Under eight mismatch samples at tt the replica gain spreads by 0.36%
+With the replica, the first cut's servo set g within 0.2% of one at tt and 0.3% at
+fast_hot (design bench cgm_bias_dev). Under eight mismatch samples at tt the replica gain spreads by 0.36%
 one sigma against the 0.2% aimed at. The likely cause, not yet tested, is that the blank
 after the rising clock edge lasts a different time from the one after the falling edge.
 
@@ -99,6 +99,117 @@ clock's low half (20.25 us), which is the level that the clock keeps in the anal
 enable source also gets the high level at every time, so a failed solve stops the run rather
 than measuring a power-down filter. The three hard cases (tt samples 1 and 7, fast_hot sample 6)
 then solved by dynamic gmin stepping and gave 503.0, 488.4 and 605.8 kHz.
+
+Packet servo
+------------
+
+The chopped servo of the first cut followed the clock. With the gmr bench driving the
+filter's 113 tail units and a 45/55 clock, the tail current fell from 3.749 to 3.425 uA
+(-8.6%) and a loaded stage's gain from 0.9984 to 0.9759 (design bench, tt). The integrator
+cancels the replica's offset only when its two active windows are equal, and a duty error
+makes them unequal. A stopped clock left one window open, so the integrator wound up.
+
+The servo was rebuilt around charge packets. The chopper phase s now comes from a
+divide-by-two of the clock, so each phase lasts one whole period at any duty. Both
+integration windows open a fixed delay (about 90 ns at tt) after a rising clock edge and
+close about 150 ns later, and only then is the error amplifier's output steered into the
+integrator. Outside the windows both amplifier outputs sit on the mirror diode and the
+integrator holds. A missing clock therefore moves nothing: the gmr bench with the clock
+held low for 12.5 us saw the tail current move by 0.02%. vh samples the integrator once
+every two periods, in the clock's low half of phase sb, after a whole pair of windows, so
+the offset's triangle on o2 never reaches it. The blocks are drawn as five leaf cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - bias_core
+     - beta multiplier, its start-up, the power-down inverter
+   * - servo_replica
+     - step reference chain, replica stage with its input chopper, reference chopper
+   * - servo_clock
+     - clock gate, divide-by-two, the two delays on their own gate line, window and
+       sample gates
+   * - servo_integrator
+     - error amplifier, output steering, Miller integrator with its reset and enable
+       latch, sampler, tail line driver
+   * - servo_lock
+     - bias_ok comparator, supply ramp detector, servo enable timer
+
+Failures met on the way, in order:
+
+- Typing the new logic into the one flat cell description reused two node names (e2, the
+  integrator's second-stage tail, and sp, the start-up's pull-up). The delay stuck at
+  1.5 V and a 44 uA crowbar appeared in one chopper phase. The names were changed, and
+  the split into cells now keeps each block's nodes local.
+- The first packet version had 1.1% peak-to-peak ripple on the tail current. vh dipped
+  2.7 mV at each sample, because the sampler's PMOS released its channel charge onto
+  0.5 pF and the delay inverters kicked vgn, which moved the integrator's common mode. A
+  half-size dummy and a 2 pF hold brought it to 0.45%. Sampling in the clock's low half,
+  away from every delay edge, with the delays on their own gate line vgd, brought it to
+  0.17% (gmr bench, tt).
+- The servo locked g 0.37% low at every corner (0.9963 tt, 0.9964 slow_cold, 0.9963
+  fast_hot). The error shrank to 0.21% with twice the amplifier current and to 0.23% with
+  a longer window, and did not move with dummy switches on the integrator input, so it
+  behaves as a fixed charge per window whose cause we have not found. The amplifier now
+  runs at 8 uA, and the two outer resistors of the step chain are 0.74% longer, which
+  raises the reference step by 0.37%. The replica gain is then 0.9997, 1.0008 and 0.9991
+  (gmr bench at tt, slow_cold and fast_hot).
+- With 4 um inverters after the delay capacitors the window closed 357 ns after the edge
+  at tt, only 43 ns before a 40/60 clock falls (found while drawing the clock sheet). Short
+  inverters and smaller capacitors end it about 240 ns after the edge.
+- The bias benches stopped with "timestep too small" at slow_cold on clock edges, naming
+  the power-down input or vmid. The pd and ck lines of those benches now carry 20 fF of
+  wire load and the clock lines inside the cell 5 fF each.
+- Start-up at slow_cold took 6.2 us, then 7.6 us, against 5 us. The reset level of the
+  tails was 82% of the locked value at slow_cold, vh slewed down from vdd onto the 2 pF
+  hold through the integrator's follower, and the enable could come between the two
+  windows of a pair, so the first packet was half a pair and went the wrong way. The
+  reset now ties vh to the mirror diode ng, which charges the hold in about 0.1 us, a
+  latch passes the enable only during a sample, so the integrator always starts on a whole
+  pair, the trim device is 62 um wide (reset level 91% at slow_cold, 101% tt, 105%
+  fast_hot), and the enable timer is 0.8 us. Start-up is then 4.14 us at slow_cold and
+  3.08 us at fast_hot (startup bench).
+
+- Whole-filter runs of that version (design runs, 0.9 pF integrator) lost the supply
+  rejection: 27.6 dB at tt and 28.0 dB at fast_hot, against 33.6 and 31.6 before. With
+  100 mVpp of 100 kHz ripple the tail current moved 3.7% peak to peak (gmr bench, tt), while
+  a static step of vdd moves the locked tails by only -9% per volt (3.809 uA at 3.2 V,
+  3.741 uA at 3.4 V), so the sampled loop follows the supply and overshoots at 100 kHz. A
+  cascode on the replica's mirror (3.5%) and a capacitor from the integrator input to vdd
+  (3.5%) did not help. A 1.35 pF integrator halved the tracking (1.8%) and gave 32.0 and
+  32.8 dB, and taking the output follower's current from the core's gate line vgn instead
+  of nb, so that the tail ripple no longer moves its level shift, gave 29.5 and 28.3 dB on
+  its own. The integrator is now 1.35 pF, and the follower stays on vgn because that also
+  took the clock spur at fast_hot from 57.7 dB to 76.6 dB.
+- A 1 pF capacitor on nb, tried against the spur, stretched the start-up from a 10 us
+  supply ramp at slow_cold from 4.14 us to 6.19 us, so it was taken out again.
+- The clock_gap row missed by 0.055 us at tt: ready rose one cycle after the release, just
+  before the released output reached its 0.5 mV band. Ready now follows the release by four
+  cycles, and the sequencer testbench checks that edge.
+- The second review found that a clock stopped for hundreds of microseconds at fast_hot lets
+  the held nodes drift by the leakage of the power-down clamps on o1 and vh (about 80 pA).
+  Those clamps are now 5 um long. The 10 us stop of the project's row was inside the band
+  before and after.
+
+The supply ramp detector in servo_lock takes bias_ok down while vdd rises faster than about
+10 mV/us: a 5 pF capacitor from vdd drives an NMOS mirror against a 120 nA reference, and a
+0.5 pF capacitor averages the result, so 100 mVpp of 100 kHz ripple (50 nA on average) does
+not trip it while the 100 us ramp of the wake_ramp bench (150 nA at 3.0 V) does. In power-down
+the detector's output is held at "steady", so a wake on a settled supply waits for nothing.
+With it, ready on the wake_ramp bench rose 0.05 us before a valid output at tt when ready still
+followed the release by one cycle, against 52.9 us before (design run).
+
+A lock detector on the replica error, which the second review proposed, is not built. The
+servo's settling is covered by the sequencer's count after bias_ok and by the settling, gap and
+ramp rows, and the pending list carries the detector.
+
+The 1 TOhm node shunt (rshunt) is no longer needed by the operating points that it was added
+for: the ac bench solved its power-down and awake points at slow_cold without it (design run).
+The packet servo clamps every held node in power-down and resets its flip-flops, so no node is
+left to float there. The option stays in the configuration because every CI run so far, with all
+eight mismatch samples, was made with it, and 1 TOhm changes no figure.
 
 Output follower, shifters and sequencer
 ---------------------------------------

@@ -94,3 +94,94 @@ that covers it. Where the covering run has not been made yet, the entry says so.
        low while the bias is off or vdd is absent.
      - wake bench: project row bias_ok_swing, still open for a 1.063 times vddl peak on the
        edges by feedthrough; the high level sits at vddl.
+   * - The stage gain follows the clock's duty: at 45/55 the tail current falls 8.6% and the
+       stage gain 2.3%, about -12% on the cutoff, because the servo integrates the replica's
+       offset over two windows that the duty makes unequal.
+     - serious
+     - The chopper phase comes from a divide-by-two of the clock, and both integration
+       windows are timed from the rising edge, so their length no longer depends on the
+       duty. Reproduced first with the gmr bench (3.749 to 3.425 uA at tt).
+     - project rows duty_cutoff and duty_gain (ac bench with a 40/60 clock) at every corner;
+       gmr bench at slow_cold with 40/60, 50/50 and 60/40: 2.8712, 2.8711 and 2.8709 uA.
+   * - A stopped clock winds the integrator up to vdd, the first sample after the restart
+       takes every tail to about 1% and then to three times its current, and ready stays
+       high throughout.
+     - serious
+     - The integrator moves only by charge packets inside the windows, so without clock
+       edges it holds. bias_ok now also needs a settled supply. A lock detector on the
+       replica error is not built, and the pending list says so.
+     - project rows gap_ready and gap_recovery (clock_gap bench, clock low for 10 us) at
+       every corner; gmr bench with the clock low for 12.5 us: the tail current moved 0.02%.
+   * - A 0.7 mVpp clock-rate ripple at the output comes from the 100 mVpp triangle on o2
+       that the sampler copies onto vh.
+     - moderate
+     - vh samples o2 once every two periods, after a whole pair of windows, in the clock's
+       low half, through one PMOS with a half-size dummy onto 2 pF. The replica's own offset
+       is not nulled, because the replica must copy the filter stage's mirror, whose drain
+       voltages differ in the same way.
+     - project row clock_spur (thd bench, 1 MHz and 1 MHz plus and minus 50 kHz) at every
+       corner; tail ripple 0.17% peak to peak (gmr bench, tt).
+   * - The vdd-ramp case judged the absolute output, which rides on vmid until the ramp
+       ends, and bias_ok rose at vdd = 1.38 V with every tail at zero.
+     - moderate
+     - The case is judged on out - vmid. bias_ok also needs the supply ramp detector to call
+       vdd steady, so ready waits for the ramp to end and for the sequencer's count after it.
+     - project row ready_after_valid (wake_ramp bench) at every corner.
+   * - The bias benches loaded nb with 56 tail units where the filter has 113.
+     - minor
+     - The bias benches include one 113-unit load, typed out by tools/tail_load.py.
+     - row bias_startup (startup bench) at every corner.
+   * - 50 mVpp of supply ripple at exactly the clock frequency moved g by -0.15% through
+       the chopper, which the 100 kHz PSRR row cannot see.
+     - minor
+     - None yet. The packet servo's windows and delays also ride on vdd, so the case still
+       applies.
+     - not run; on the pending list.
+   * - The passband gain row is never run under mismatch, and a 486 to 518 kHz cutoff spread
+       suggests about 0.7 dB of gain spread at tt.
+     - minor
+     - None yet.
+     - not run; on the pending list.
+   * - The first full CI run took about an hour on 8 cores against the 30 minutes aimed at.
+     - minor
+     - None yet; the transient records have to be shortened.
+     - CI wall time, printed by each run; on the pending list.
+
+Review of the packet servo
+--------------------------
+
+The servo's architecture changed after the second round, so it was reviewed again by one
+reviewer who had only the specification and the design (cells, netlists, benches and the
+servo's description). The reviewer ran its own decks built on the gmr bench and did not run
+any whole-filter bench, a mismatch sample, a supply ramp or a clock stop at tt or slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The clock stops low in the low half of phase sb at fast_hot, so vh follows o2 and o2
+       drifts with about 83 pA of leakage into o1 through the power-down clamp: the tails
+       move +0.53% in 12.5 us, +2.0% in 50 us and +11.8% in 300 us.
+     - moderate
+     - The clamps on o1 and vh (XP5, XP4) are 5 um long instead of 0.45 um, which cuts their
+       off-state leakage. The 10 us stop of the project's row is inside the band either way.
+     - project rows gap_ready and gap_recovery at every corner; the 300 us stop was not run
+       again after the fix.
+   * - The clock stops high in phase sb at fast_hot: vh floats and drifts 11.8 mV in 300 us
+       while o2 drifts -71.6 mV, and the first sample after the restart takes the tails to
+       +12.5% for 7.8 us.
+     - moderate
+     - The same long clamps; with the o1 clamp removed, the reviewer saw the restart peak
+       fall to +0.25%.
+     - not run again after the fix.
+   * - The separate test stage of the gmr bench reads a lower gain than the replica (0.9940
+       against 0.9991 at fast_hot), while the step chain's trim was set on the replica.
+     - minor
+     - None. The test stage's 4 mV step is read at one instant against a 0.17% tail ripple,
+       and its reading moves by 0.3% between runs at tt. The filter's own response is judged
+       by the cutoff and shape rows.
+     - rows cutoff and shape_typical.

@@ -1,6 +1,6 @@
 * Constant-gm bias with the replica servo on nb
 
-.subckt cgm_bias vdd vss vmid pd ck nb bias_ok
+.subckt cgm_bias vdd vss vmid pd ck nb bias_ok vgn
 xcore vdd vss vmid pd pdb vpb vgn bias_core
 xreplica vdd vss vmid pdb vpb vgn nb s sb rzs vref servo_replica
 xclock vdd vss pd pdb vpb ck s sb wa wab wb wbb smp smpb servo_clock

@@ -11,7 +11,7 @@ xls_ck vdd vddl vss clk ck ckb lvlshift
 xds_ok vddl vss ok_hv bias_ok dnshift
 
 * bias and gain servo
-xbias vdd vss vmid pd ck nb ok_hv cgm_bias
+xbias vdd vss vmid pd ck nb ok_hv vgn cgm_bias
 
 * wave equivalents joined by cross-cascade
 xl1 vdd vss vmid nb pd in r1 r1s f1 hp wave_l1
@@ -20,7 +20,7 @@ xl2 vdd vss vmid nb pd f2 r3 r3s f3 r2 wave_l2
 xc2 vdd vss vmid nb pd f3 f4 r3 wave_c2
 
 * output follower
-xbuf vdd vss vmid nb pd rel relb f4 out sfbuf
+xbuf vdd vss vmid vgn pd rel relb f4 out sfbuf
 .ends wavefilter_body
 
 .subckt wavefilter vdd vss vddl vmid in out clk bias_en release bias_ok

@@ -9,7 +9,10 @@ The filter simulates the doubly terminated LC ladder (RS = RL = 1 kOhm, L1, C1, 
 wave quantities A = V + IR and B = V - IR. Each ladder element becomes a wave equivalent
 built from voltage differencing transconductance amplifiers (VDTAs, gm = 50 uS) with 20 kOhm
 rppd port resistors, so that gm*R = 1, and every time constant is a port resistor times a
-cap_cmim. A constant-gm bias with a chopped replica servo holds each stage's gain at one.
+cap_cmim. A constant-gm bias with a replica servo holds each stage's gain at one. The servo
+chops a replica stage's step, integrates its error by charge packets timed from the clock's
+rising edge, and samples the result onto the tail line once every two clock periods, so it
+does not depend on the clock's duty and holds its state while the clock stops.
 
 ```
             +---------------------------- wavefilter ----------------------------+
@@ -82,10 +85,10 @@ last line is SIGNOFF PASS. SIGNOFF OPEN means that every failure stands on the p
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells: a description (.cell) and the xschem schematic that tools/cellgen.py types out from it |
-| spice/ | wave blocks, wave equivalents and the top level, hand-written SPICE |
+| cells/ | leaf cells: the servo's five drawn xschem sheets (bias_core, servo_replica, servo_clock, servo_integrator, servo_lock), and four cells with a description (.cell) that tools/cellgen.py types out to a sheet |
+| spice/ | wave blocks, wave equivalents, the bias cell that joins the servo's sheets, and the top level, hand-written SPICE |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice benches, one per figure group, and post.py for waveform figures |
+| benches/ | ngspice benches, one per figure group, post.py for waveform figures, design.toml for the block benches run outside CI, and tail_load.inc, typed out by tools/tail_load.py |
 | tests/ | unit tests of post.py, the sequencer testbench, test cases |
 | signoff/ | the configuration, the locked limits (copied unchanged) and the pending list |
 | doc/ | design notes and the design review table |
