@@ -189,15 +189,15 @@ T {XE16: copy of XM1,
 2 uA tail} 560 330 0 0 0.2 0.2 {}
 N 640 -160 1080 -160 {lab=o2}
 C {lab_wire.sym} 900 -160 0 0 {name=l21 sig_type=std_logic lab=o2}
-C {sg13g2_pr/cap_cmim.sym} 840 -70 2 0 {name=E17 model=cap_cmim spiceprefix=X w=30u l=30u m=1 hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 840 -70 2 0 {name=E17 model=cap_cmim spiceprefix=X w=24.5u l=24.5u m=1 hide_texts=true}
 N 840 -160 840 -100 {lab=o2}
 N 840 -40 840 20 {lab=o1}
 T {XE17 cap_cmim
-30u x 30u} 850 -35 0 0 0.2 0.2 {}
-T {XE17: 1.35 pF Miller cap, each update
-takes out about 40% of the error, slow
-enough that the servo follows little
-of a 100 kHz supply ripple} 760 50 0 0 0.2 0.2 {}
+24.5u x 24.5u} 850 -35 0 0 0.2 0.2 {}
+T {XE17: 0.9 pF Miller cap, each update
+takes out about 60% of the error, so the
+tails are within 0.5% 7.5 us after
+release at fast_hot (13 us with 1.35 pF)} 760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -70 2 0 {name=E18 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
 N 1000 -160 1000 -100 {lab=o2}
 N 1000 -40 1000 20 {lab=o1}
@@ -372,9 +372,10 @@ N 1620 -360 1700 -360 {lab=vdd}
 C {lab_pin.sym} 1700 -360 0 1 {name=l34 sig_type=std_logic lab=vdd}
 N 1540 -160 1540 -360 {lab=vh}
 N 1540 -360 1580 -360 {lab=vh}
-T {XT1: trim, 64u x 2u, about 90% of
-the locked current at the reset
-level of vh at every corner} 1660 -290 0 0 0.2 0.2 {}
+T {XT1: trim, 64u x 2u: at the reset
+level of vh the tails are at 93%
+(slow_cold), 103% (tt) and 106%
+(fast_hot) of their locked current} 1660 -290 0 0 0.2 0.2 {}
 N 1620 -330 1620 250 {lab=nb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 280 0 0 {name=T3 model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1}
 N 1620 310 1620 640 {lab=vss}

@@ -185,6 +185,29 @@ Failures met on the way, in order:
   took the clock spur at fast_hot from 57.7 dB to 76.6 dB.
 - A 1 pF capacitor on nb, tried against the spur, stretched the start-up from a 10 us
   supply ramp at slow_cold from 4.14 us to 6.19 us, so it was taken out again.
+- The first full CI run of the packet servo (commit 4b571be, 1.35 pF integrator, follower
+  on vgn) missed the supply rejection at every corner, 28.33 dB at fast_hot and at most
+  29.98 dB. A copy of the psrr bench that also saved the inner nodes (fast_hot, design run)
+  put 1.9 mV of the 100 kHz ripple on out - g, the follower's own level shift, against
+  0.015 mV on f4 and on the follower's gate: the servo's tail ripple does not reach the
+  filter's output, so the integrator sizes tried above had worked on the wrong path. The
+  follower alone on an ideal gate line rejected the supply by only 35.1 dB (sfbuf_dev design
+  bench, fast_hot), because vdd ripple on the mirror's diode node pg moved the drain of its
+  current source XMr. An NMOS cascode on XMr, its gate on vmid, raised that to 59.2 dB
+  (58.4 tt, 56.1 slow_cold). What is left is the core's gate line vgn, whose 0.38 mV of
+  ripple at fast_hot reaches the output 2.4 times larger. The psrr bench then gave 33.76 dB
+  at fast_hot (design run, still with the 1.35 pF integrator).
+- The same CI run missed the clock_gap row at fast_hot by 1.735 us: ready rose at 16.5 us
+  while out - vmid was still 0.8 mV from its final value and falling with a time constant
+  of about 3.5 us. A copy of the clock_gap bench that saved nb and vh showed the servo still
+  settling: its reset level leaves the tails at 106% of their locked current at fast_hot
+  (93% slow_cold, 103% tt, gmr bench), and with 1.35 pF each update took out only about 40%
+  of the error, so the tails reached 0.5% of final 13.2 us after release (gmr bench; 9.5 us
+  slow_cold, 7.4 us tt). With the supply path found in the follower, the integrator went
+  back to 0.9 pF: 7.5, 5.5 and 5.4 us (0.75 pF gave 7.1, 5.2, 5.2 us and 0.6 pF 5.3, 7.2,
+  3.5 us). clock_gap at fast_hot then met both rows (0 us, 0 us, design run), start-up is
+  3.37, 4.13 and 3.19 us (startup bench, tt, slow_cold, fast_hot) and the servo's phase
+  margin 62.3 degrees at tt (loops bench).
 - The clock_gap row missed by 0.055 us at tt: ready rose one cycle after the release, just
   before the released output reached its 0.5 mV band. Ready now follows the release by four
   cycles, and the sequencer testbench checks that edge.

@@ -185,3 +185,30 @@ any whole-filter bench, a mismatch sample, a supply ramp or a clock stop at tt o
        and its reading moves by 0.3% between runs at tt. The filter's own response is judged
        by the cutoff and shape rows.
      - rows cutoff and shape_typical.
+
+The first full CI run of the packet servo (commit 4b571be) found two more failing cases,
+listed here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Supply rejection at 100 kHz fell below 30 dB at every corner (28.33 dB at
+       fast_hot): 1.9 mV of the ripple sat on the follower's level shift, none on the
+       filter's output f4.
+     - serious
+     - An NMOS cascode from vmid on the follower's current source, so that vdd ripple on
+       its mirror's diode node no longer moves the current (follower alone 35.1 to 59.2 dB,
+       sfbuf_dev design bench, fast_hot).
+     - row psrr at every corner.
+   * - At fast_hot ready rose 1.7 us before out - vmid was inside its 0.5 mV band after a
+       wake, because the servo's tails start 6% high and the 1.35 pF integrator took out
+       only about 40% of the error in each update.
+     - moderate
+     - The integrator is 0.9 pF again: the tails are within 0.5% 7.5 us after release at
+       fast_hot instead of 13.2 us (gmr bench).
+     - project rows gap_ready and gap_recovery, and the row settling, at every corner.
