@@ -224,7 +224,36 @@ the detector's output is held at "steady", so a wake on a settled supply waits f
 With it, ready on the wake_ramp bench rose 0.05 us before a valid output at tt when ready still
 followed the release by one cycle, against 52.9 us before (design run).
 
-A lock detector on the replica error, which the second review proposed, is not built. The
+Ready after a valid output with vdd ramping stays open at fast_hot. Three attempts so far:
+
+1. The supply ramp detector above, with ready one cycle after the release: -0.05 us at tt
+   against -52.9 us before (design run of the wake_ramp bench).
+2. Ready four cycles after the release (taken for the clock_gap row): +2.95 us at tt and
+   -5.05 us at fast_hot, slow_cold met (full CI run of 4b571be).
+3. The integrator back to 0.9 pF, so that each update takes out more of the error: +2.95 us at
+   tt and -6.22 us at fast_hot; the slow_cold run passed the 30 minute time-out (full CI run of
+   7def869).
+
+In that last run at fast_hot the sequencer released the output at 113 us, 12 us after the ramp
+ended, with out - vmid 21 mV above its final value at 115 us; the error fell by about 0.4 each
+two periods and entered its 0.5 mV band at 122.7 us, while ready rose at 116.5 us. At tt the
+release came at 119 us with the output already inside its band.
+
+A copy of the gmr bench with vdd ramping over 100 us and the same 113 tail units (design run,
+fast_hot) showed why. The tails stood 182% above their final value at 86 us and 35% above it
+when the ramp ended at 101 us, and came within 0.5% only at 118 us. At a fixed supply the
+locked tails move only from 5.79 uA at 3.06 V to 5.46 uA at 3.6 V (gmr bench, fast_hot), so
+the excess is wind-up: the servo is enabled at 43 us, with vdd near 1.5 V, where the replica
+cannot reach g = 1, and it drives the tails up. As vdd rises the loop unwinds by about 17% of
+the final tail a pair, because the degenerated replica's gain grows little with the excess
+current, and only the last 35% decays at the loop's normal rate. At slow_cold the tails were
+20% high at 86 us and 0.65% at the ramp's end. The next attempt is an anti-windup that bounds
+the tail current, or holds the integrator in reset until vdd is in range, without delaying the
+bias start-up on the startup bench's 10 us ramp (holding it in reset while the ramp detector
+is tripped would leave the tails at their 93% reset level for about 10 us at slow_cold).
+
+A lock detector on the replica error, which the second review proposed, is not built: 1% of
+tail current is about 1 mV of update on vh, below a plain comparator's offset. The
 servo's settling is covered by the sequencer's count after bias_ok and by the settling, gap and
 ramp rows, and the pending list carries the detector.
 
@@ -292,4 +321,11 @@ samples). The run folders' log times give each bench's wall time at one corner. 
 are wake_ramp (27 to 28 minutes at each corner), thd and psrr (22 to 25 minutes), and wake (13
 to 16 minutes). The ac, loops and noise benches take 3 to 4 minutes each and startup under 3.
 The specification aims at 30 minutes, so the transient records still have to be shortened.
+
+The whole of ``bash .ci/run`` on a clean clone of 7def869 (packet servo) took 63 minutes on 8
+cores; design runs shared the cores for its first 16 minutes. The slowest benches were
+wake_ramp (29 minutes at tt and fast_hot; slow_cold passed signoff's 30 minute time-out), thd
+and psrr (22 to 27 minutes), wake (14 to 17), clock_gap (10 to 11), and ac, startup, loops and
+noise (3 to 5 minutes each). The configuration now sets patience = 2, which doubles every
+time-out, so that each figure is measured until the records are shortened.
 

@@ -26,43 +26,52 @@ does not depend on the clock's duty and holds its state while the clock stops.
                  ^ bias_en  ^ release  ^ clk                    | bias_ok
                  |          |          |                        v
             +----------------------- wake_seq (1.2 V logic) -----------------+
-  en, clk ->|  synchronisers, 8-cycle wait after bias_ok, release, ready      |--> ready
-            +------------------------------------------------------------------+
+  en, clk ->|  synchronisers, 8-cycle wait after bias_ok, release, 4 cycles,  |--> ready
+            |  then ready                                                    |
+            +----------------------------------------------------------------+
 ```
 
 ## Results
 
 Figures are schematic simulations (every block as transistors, estimated wire loads, no
-layout yet). They come from one `bash .ci/run` on a clean clone of commit fb3b0bd, whose
-`signoff run` took 57 minutes on 8 cores. Rows in bold are not met, and signoff/pending
+layout yet). They come from one `bash .ci/run` on a clean clone of commit 7def869, whose
+`signoff run` took 63 minutes on 8 cores. Rows in bold are not met, and signoff/pending
 gives the reason for each.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| cutoff (kHz) | 400 to 625 | 498.1 | 422.6 | 596.1 |
-| stopband at 2 MHz (dB) | at least 38 | 48.6 | 54.8 | 42.2 |
-| shape, 8 mismatch samples (dB) | at most 1.0 | 0.10 to 0.70 | | |
-| passband gain at 50 kHz (dB) | -1 to 1 | -0.31 | -0.08 | -0.36 |
-| **THD, 100 mVpp at 50 kHz (dB)** | at most -40 | -42.3 | **-39.3** | -47.0 |
-| PSRR at 100 kHz (dB) | at least 30 | 33.6 | 35.1 | 31.6 |
-| settling to 0.5 mV (us) | at most 20 | 12.6 | 12.6 | 12.6 |
-| supply current (uA) | at most 500 at tt | 477.9 | | |
-| **power-down current (nA)** | at most 200 at fast_hot | 488 | 346 | **718** |
-| loop L1 to C1 gain margin (dB) | at least 6 | 8.9 | 9.2 | 8.4 |
-| loop C1 to L2 gain margin (dB) | at least 6 | 7.5 | 7.3 | 7.6 |
-| loop L2 to C2 gain margin (dB) | at least 6 | 8.6 | 8.9 | 8.1 |
-| servo phase margin (deg) | at least 45 | 55.6 | 65.6 | 53.7 |
-| bias start-up (us) | at most 5 | 2.64 | 4.63 | 4.54 |
+| cutoff (kHz) | 400 to 625 | 499.6 | 419.5 | 599.4 |
+| stopband at 2 MHz (dB) | at least 38 | 48.5 | 54.7 | 42.1 |
+| shape, 8 mismatch samples (dB) | at most 1.0 | 0.17 to 0.92 | | |
+| passband gain at 50 kHz (dB) | -1 to 1 | -0.27 | -0.20 | -0.31 |
+| **THD, 100 mVpp at 50 kHz (dB)** | at most -40 | -42.3 | **-39.4** | -47.0 |
+| PSRR at 100 kHz (dB) | at least 30 | 35.6 | 36.2 | 33.6 |
+| settling to 0.5 mV (us) | at most 20 | 12.6 | 12.6 | 12.5 |
+| supply current (uA) | at most 500 at tt | 482.5 | | |
+| **power-down current (nA)** | at most 200 at fast_hot | | | **721** |
+| loop L1 to C1 gain margin (dB) | at least 6 | 8.8 | 9.2 | 8.4 |
+| loop C1 to L2 gain margin (dB) | at least 6 | 7.5 | 7.4 | 7.6 |
+| loop L2 to C2 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.1 |
+| servo phase margin (deg) | at least 45 | 62.3 | 52.5 | 68.4 |
+| bias start-up (us) | at most 5 | 3.37 | 4.13 | 3.19 |
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
-| **ready after a valid output, vdd ramping (us), project row** | at least 0 | **-52.9** | **-39.2** | **-65.6** |
-| **bias_ok peak over vddl, project row** | at most 1.05 | **1.063** | **1.060** | 1.050 |
-| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 17.3 |
-| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 182.9 | | |
+| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 499.5 | 419.5 | 599.4 |
+| passband gain, clock at 40/60 (dB), project row | -1 to 1 | -0.05 | 0.02 | -0.13 |
+| ready high with out off its band, clock stopped 10 us (us), project row | at most 0 | 0 | 0 | 0 |
+| recovery after the clock stop (us), project row | at most 20 | 0 | 0 | 0 |
+| clock spur below the 50 kHz fundamental (dB), project row | at least 60 | 76.4 | 79.5 | 74.8 |
+| **ready after a valid output, vdd ramping (us), project row** | at least 0 | 2.9 | **time-out** | **-6.2** |
+| **bias_ok peak over vddl, project row** | at most 1.05 | **1.063** | **1.060** | 1.049 |
+| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.0 |
+| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 242.6 | | |
+
+The vdd-ramp bench at slow_cold ran past signoff's 30 minute time-out in that run, so its row
+has no figure there; the configuration now doubles every time-out (patience = 2).
 
 Not yet built: the real-number model, the sequencer's routed flow, the drawn L1 equivalent,
-the planted faults, the cutoff trim and the high-pass output. The noise is a .noise estimate
-with the servo's sampled node held at its settled level, so the sampler's own noise is not
-in it.
+the planted faults, the cutoff trim, the high-pass output and the servo's lock detector. The
+noise is a .noise estimate with the servo's sampled node held at its settled level, so the
+sampler's own noise is not in it.
 
 ## Using it
 
