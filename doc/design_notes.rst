@@ -67,7 +67,7 @@ integrator wound up while nb was still at zero after release, so it is held in r
 about 1.5 us after bias_ok.
 
 With the replica, the first cut's servo set g within 0.2% of one at tt and 0.3% at
-fast_hot (design bench cgm_bias_dev). Under eight mismatch samples at tt the replica gain spreads by 0.36%
+fast_hot (design bench cgm_bias_dev). Under eight mismatch samples at tt the replica gain spread by 0.36%
 one sigma against the 0.2% aimed at. The likely cause, not yet tested, is that the blank
 after the rising clock edge lasts a different time from the one after the falling edge.
 
@@ -251,6 +251,12 @@ current, and only the last 35% decays at the loop's normal rate. At slow_cold th
 the tail current, or holds the integrator in reset until vdd is in range, without delaying the
 bias start-up on the startup bench's 10 us ramp (holding it in reset while the ramp detector
 is tripped would leave the tails at their 93% reset level for about 10 us at slow_cold).
+
+Under eight mismatch samples at tt the packet servo's replica gain spreads from 0.99648 to
+1.0009, 0.16% one sigma, against 0.36% for the first cut and the 0.2% aimed at (gmr bench,
+design run, seed 1). The tails spread from 3.645 to 3.906 uA, because each sample's replica
+asks for its own current, and a separate loaded stage from 0.9868 to 1.0095 (0.82% one
+sigma), which is that stage's own mismatch and not the servo's.
 
 A lock detector on the replica error, which the second review proposed, is not built: 1% of
 tail current is about 1 mV of update on vh, below a plain comparator's offset. The

@@ -85,9 +85,10 @@ that covers it. Where the covering run has not been made yet, the entry says so.
      - serious
      - The replica's step is chopped by the clock (vmid plus and minus 30 mV), so the servo
        integrates the step gain and every constant offset drops out. The replica gain
-       spreads by 0.36% one sigma over eight samples at tt, against 0.2% aimed at.
-     - row shape_typical with eight mismatch samples: 0.10 to 0.70 dB at tt (full run of
-       fb3b0bd); gmr bench under mismatch.
+       spread by 0.36% one sigma over eight samples at tt in the first cut, and by 0.16%
+       with the packet servo, against 0.2% aimed at (gmr bench, design run).
+     - row shape_typical with eight mismatch samples: 0.17 to 0.92 dB at tt (full run of
+       7def869); gmr bench under mismatch (design run).
    * - bias_ok from the vdd domain would drive the 1.2 V sequencer inputs to 3.6 V.
      - serious
      - A down-shifter (dnshift) made of hv devices on vddl carries bias_ok, and it reads
@@ -135,8 +136,9 @@ that covers it. Where the covering run has not been made yet, the entry says so.
        the chopper, which the 100 kHz PSRR row cannot see.
      - minor
      - None yet. The packet servo's windows and delays also ride on vdd, so the case still
-       applies.
-     - not run; on the pending list.
+       applies: 50 mVpp at 1 MHz, at one phase to the clock, moved the tails by -0.40% and
+       the loaded stage's gain by -0.13% (gmr bench copy, tt, design run).
+     - one phase at tt only; other phases and corners not run; on the pending list.
    * - The passband gain row is never run under mismatch, and a 486 to 518 kHz cutoff spread
        suggests about 0.7 dB of gain spread at tt.
      - minor
