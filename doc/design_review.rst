@@ -34,42 +34,44 @@ that covers it. Where the covering run has not been made yet, the entry says so.
      - serious
      - rppd source degeneration in every stage, and the inverter of each summation takes
        the small backward wave. THD at slow_cold stays the principal risk.
-     - row thd at every corner: -42.3 dB tt, -39.3 dB slow_cold (open), -47.0 dB fast_hot
-       (full run of fb3b0bd).
+     - row thd at every corner: -42.25 dB tt, -39.35 dB slow_cold (open), -46.95 dB
+       fast_hot (full run of 7def869).
    * - The three-VDTA loops (L1 to C1, L2 to C2) pass six stage poles and keep only about
        4.5 dB of gain margin.
      - serious
      - g held within 0.5%, and a small MIM on the inverter output in each three-VDTA loop
        (it carries only the backward wave) makes the dominant pole.
-     - rows loop_l1c1, loop_c1l2, loop_l2c2: 7.3 dB or more at every corner (full run of
-       f133b35).
+     - rows loop_l1c1, loop_c1l2, loop_l2c2: 7.35 dB or more at every corner (full run of
+       7def869).
    * - The wait counter ran whatever the bias did, so ready rose at 14 us with vdd still
        ramping, or with a bias stuck at zero.
      - serious
      - A bias_ok current comparator, shifted to the logic supply, gates the counter, and a
        falling bias_ok drops ready and holds the follower gate again.
-     - project row ready_after_valid (wake_ramp bench, vdd ramping after en): still open,
-       ready leads a valid output by 39 to 66 us (full run of fb3b0bd) because bias_ok
-       has no vdd monitor yet.
+     - project row ready_after_valid (wake_ramp bench, vdd ramping after en): still open.
+       Ready led a valid output by 39 to 66 us (full run of fb3b0bd); with the supply ramp
+       detector it is met at tt (+2.9 us) and leads by 6.2 us at fast_hot (full run of
+       7def869), where the servo winds up while vdd is low.
    * - Without vddl the latch-type shifters keep their last state, so the filter stays on
        (about 437 uA against 200 nA) or wakes at random.
      - serious
      - A vddl-present detector in each shifter forces power-down; its pull-up is under
        30 nA.
-     - project row powerdown_no_vddl (vddl_loss bench at fast_hot): 17.3 nA after vddl
-       falls (full run of fb3b0bd).
+     - project row powerdown_no_vddl (vddl_loss bench at fast_hot): 21.0 nA after vddl
+       falls (full run of 7def869).
    * - Clamping out at vmid hid the filter's own settling: the 1% band was 21% of the filter
        step, and ready rose while out still slewed 1 V into 5 pF.
      - serious
      - out is parked only in power-down; while waking the follower gate is held at vmid,
        the release connects f4, and settling is taken to 0.5 mV.
-     - row settling: 12.6 us at every corner (full run of fb3b0bd).
+     - row settling: 12.5 to 12.6 us at every corner (full run of 7def869).
    * - Supply rejection shrinks at fast_hot, where the tails run near 26 uA and the mirrors'
        output resistance halves.
      - minor
      - Output resistance is sized at fast_hot, and the follower's current source has its
        own budget line.
-     - row psrr: 31.6 dB at fast_hot, 33.6 tt, 35.1 slow_cold (full run of fb3b0bd).
+     - row psrr: 33.6 dB at fast_hot, 35.6 tt, 36.2 slow_cold (full run of 7def869, after
+       the follower's cascode; 31.6, 33.6 and 35.1 in the first cut).
    * - The crossings of the passives' corners with temperature leave almost no room in the
        cutoff window (404.8 and 623.4 kHz).
      - minor
@@ -79,7 +81,7 @@ that covers it. Where the covering run has not been made yet, the entry says so.
        vmid + 50 mV).
      - minor
      - idd_ua is taken after the input has returned to vmid.
-     - row supply_current: 477.9 uA at tt (full run of fb3b0bd).
+     - row supply_current: 482.5 uA at tt (full run of 7def869).
    * - The servo reads the replica's own input offset as gain error: a filter-size replica
        pair has a few mV of offset, and 2.5 mV puts g 5% off in every stage.
      - serious
