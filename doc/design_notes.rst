@@ -231,8 +231,9 @@ Ready after a valid output with vdd ramping stays open at fast_hot. Three attemp
 2. Ready four cycles after the release (taken for the clock_gap row): +2.95 us at tt and
    -5.05 us at fast_hot, slow_cold met (full CI run of 4b571be).
 3. The integrator back to 0.9 pF, so that each update takes out more of the error: +2.95 us at
-   tt and -6.22 us at fast_hot; the slow_cold run passed the 30 minute time-out (full CI run of
-   7def869).
+   tt and -6.22 us at fast_hot (full CI run of 7def869, where the slow_cold run passed the 30
+   minute time-out), and +2.93 us at slow_cold (full CI run of b7025d2, with twice the
+   time-out).
 
 In that last run at fast_hot the sequencer released the output at 113 us, 12 us after the ramp
 ended, with out - vmid 21 mV above its final value at 115 us; the error fell by about 0.4 each
@@ -334,4 +335,9 @@ wake_ramp (29 minutes at tt and fast_hot; slow_cold passed signoff's 30 minute t
 and psrr (22 to 27 minutes), wake (14 to 17), clock_gap (10 to 11), and ac, startup, loops and
 noise (3 to 5 minutes each). The configuration now sets patience = 2, which doubles every
 time-out, so that each figure is measured until the records are shortened.
+
+The whole of ``bash .ci/run`` on a clean clone of b7025d2 (the same circuits and benches, with
+patience = 2) took 83 minutes, with a second CI run started on the same cores for its last 35
+minutes. Every bench gave its figure; the vdd-ramp runs took 43 to 46 minutes under that load,
+and thd and psrr 25 to 29 minutes.
 

@@ -35,7 +35,8 @@ does not depend on the clock's duty and holds its state while the clock stops.
 
 Figures are schematic simulations (every block as transistors, estimated wire loads, no
 layout yet). They come from one `bash .ci/run` on a clean clone of commit 7def869, whose
-`signoff run` took 63 minutes on 8 cores. Rows in bold are not met, and signoff/pending
+`signoff run` took 63 minutes on 8 cores, except the vdd-ramp row at slow_cold, which comes
+from the run of b7025d2 (same circuits and benches, twice the time-out). Rows in bold are not met, and signoff/pending
 gives the reason for each.
 
 | Row | Limit | tt | slow_cold | fast_hot |
@@ -60,13 +61,14 @@ gives the reason for each.
 | ready high with out off its band, clock stopped 10 us (us), project row | at most 0 | 0 | 0 | 0 |
 | recovery after the clock stop (us), project row | at most 20 | 0 | 0 | 0 |
 | clock spur below the 50 kHz fundamental (dB), project row | at least 60 | 76.4 | 79.5 | 74.8 |
-| **ready after a valid output, vdd ramping (us), project row** | at least 0 | 2.9 | **time-out** | **-6.2** |
+| **ready after a valid output, vdd ramping (us), project row** | at least 0 | 2.9 | 2.9 | **-6.2** |
 | **bias_ok peak over vddl, project row** | at most 1.05 | **1.063** | **1.060** | 1.049 |
 | power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.0 |
 | output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 242.6 | | |
 
-The vdd-ramp bench at slow_cold ran past signoff's 30 minute time-out in that run, so its row
-has no figure there; the configuration now doubles every time-out (patience = 2).
+The vdd-ramp bench at slow_cold ran past signoff's 30 minute time-out in the run of 7def869;
+the configuration now doubles every time-out (patience = 2), and the run of b7025d2 measured
+it.
 
 Not yet built: the real-number model, the sequencer's routed flow, the drawn L1 equivalent,
 the planted faults, the cutoff trim, the high-pass output and the servo's lock detector. The
