@@ -337,7 +337,7 @@ noise (3 to 5 minutes each). The configuration now sets patience = 2, which doub
 time-out, so that each figure is measured until the records are shortened.
 
 The whole of ``bash .ci/run`` on a clean clone of b7025d2 (the same circuits and benches, with
-patience = 2) took 83 minutes, with a second CI run started on the same cores for its last 35
-minutes. Every bench gave its figure; the vdd-ramp runs took 43 to 46 minutes under that load,
+patience = 2) took 83 minutes; design runs shared the cores for its first 35 minutes and a
+second CI run for its last 29. Every bench gave its figure; the vdd-ramp runs took 43 to 46 minutes under that load,
 and thd and psrr 25 to 29 minutes.
 
