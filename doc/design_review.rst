@@ -50,8 +50,9 @@ that covers it. Where the covering run has not been made yet, the entry says so.
        falling bias_ok drops ready and holds the follower gate again.
      - project row ready_after_valid (wake_ramp bench, vdd ramping after en): still open.
        Ready led a valid output by 39 to 66 us (full run of fb3b0bd); with the supply ramp
-       detector it is met at tt (+2.9 us) and leads by 6.2 us at fast_hot (full run of
-       7def869), where the servo winds up while vdd is low.
+       detector it is met at tt (+2.9 us, full run of 7def869) and slow_cold (+2.9 us, full
+       run of b7025d2) and leads by 6.2 us at fast_hot (both runs), where the servo winds up
+       while vdd is low.
    * - Without vddl the latch-type shifters keep their last state, so the filter stays on
        (about 437 uA against 200 nA) or wakes at random.
      - serious
@@ -202,8 +203,8 @@ listed here with the same columns.
      - Fix, or reason for none
      - Covered by
    * - Supply rejection at 100 kHz fell below 30 dB at every corner (28.33 dB at
-       fast_hot): 1.9 mV of the ripple sat on the follower's level shift, none on the
-       filter's output f4.
+       fast_hot): 1.9 mV of the ripple sat on the follower's level shift, 0.015 mV on the
+       filter's output f4 (psrr bench copy, fast_hot, design run).
      - serious
      - An NMOS cascode from vmid on the follower's current source, so that vdd ripple on
        its mirror's diode node no longer moves the current (follower alone 35.1 to 59.2 dB,
