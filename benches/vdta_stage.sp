@@ -9,7 +9,7 @@ vmids mids 0 {vdd/2}
 rmid mids mid 10
 vpd pd 0 0
 
-* ideal bias into one diode-connected tail unit
+* ideal bias into a diode sized as the servo's own, 8% narrower than a tail unit
 ib vddl nb 3.75u
 xbias nb nb 0 0 sg13_hv_nmos w=1u l=4u ng=1
 

@@ -196,16 +196,16 @@ N 1060 -160 1120 -160 {lab=vss}
 C {lab_pin.sym} 1120 -160 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {XQ1, XQ2: copy of the
 VDTA first stage} 780 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 -40 0 0 {name=Q4 model=rppd spiceprefix=X w=0.5u l=19.81u body=vss value=10.3k}
+C {sg13g2_pr/rppd.sym} 760 -40 0 0 {name=Q4 model=rppd spiceprefix=X w=0.5u l=20.4u body=vss value=10.6k}
 N 760 -130 760 -70 {lab=rsb}
 N 760 -10 760 40 {lab=rt}
-C {sg13g2_pr/rppd.sym} 1060 -40 0 0 {name=Q3 model=rppd spiceprefix=X w=0.5u l=19.81u body=vss value=10.3k}
+C {sg13g2_pr/rppd.sym} 1060 -40 0 0 {name=Q3 model=rppd spiceprefix=X w=0.5u l=20.4u body=vss value=10.6k}
 N 1060 -130 1060 -70 {lab=rsa}
 N 1060 -10 1060 40 {lab=rt}
 T {XQ3, XQ4: copy of the
 VDTA degeneration} 880 -60 0 0 0.2 0.2 {}
 N 760 40 1220 40 {lab=rt}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 300 0 0 {name=Q7 model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 300 0 0 {name=Q7 model=sg13_hv_nmos spiceprefix=X w=1.08u l=4u ng=1}
 N 800 270 800 40 {lab=rt}
 N 800 330 800 560 {lab=vss}
 N 800 300 810 300 {lab=vss}
@@ -213,7 +213,7 @@ N 810 300 810 330 {lab=vss}
 N 810 330 800 330 {lab=vss}
 N 760 300 740 300 {lab=nb}
 N 740 300 740 220 {lab=nb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 300 0 0 {name=Q8 model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 300 0 0 {name=Q8 model=sg13_hv_nmos spiceprefix=X w=1.08u l=4u ng=1}
 N 940 270 940 40 {lab=rt}
 N 940 330 940 560 {lab=vss}
 N 940 300 950 300 {lab=vss}
@@ -221,7 +221,7 @@ N 950 300 950 330 {lab=vss}
 N 950 330 940 330 {lab=vss}
 N 900 300 880 300 {lab=nb}
 N 880 300 880 220 {lab=nb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 300 0 0 {name=Q9 model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 300 0 0 {name=Q9 model=sg13_hv_nmos spiceprefix=X w=1.08u l=4u ng=1}
 N 1080 270 1080 40 {lab=rt}
 N 1080 330 1080 560 {lab=vss}
 N 1080 300 1090 300 {lab=vss}
@@ -229,7 +229,7 @@ N 1090 300 1090 330 {lab=vss}
 N 1090 330 1080 330 {lab=vss}
 N 1040 300 1020 300 {lab=nb}
 N 1020 300 1020 220 {lab=nb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=Q10 model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=Q10 model=sg13_hv_nmos spiceprefix=X w=1.08u l=4u ng=1}
 N 1220 270 1220 40 {lab=rt}
 N 1220 330 1220 560 {lab=vss}
 N 1220 300 1230 300 {lab=vss}
