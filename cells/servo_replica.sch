@@ -386,17 +386,17 @@ T {1.61 uA} -620 235 0 0 0.2 0.2 {layer=4}
 T {1.664 V} 420 -302 0 0 0.2 0.2 {layer=4}
 T {1.634 V} 420 178 0 0 0.2 0.2 {layer=4}
 T {off} 480 -430 0 0 0.2 0.2 {layer=4}
-T {1.963 V} 900 -402 0 0 0.2 0.2 {layer=4}
-T {6.83 uA} 775 -420 0 0 0.2 0.2 {layer=4}
-T {6.84 uA} 1075 -420 0 0 0.2 0.2 {layer=4}
+T {1.933 V} 900 -402 0 0 0.2 0.2 {layer=4}
+T {7.44 uA} 775 -420 0 0 0.2 0.2 {layer=4}
+T {7.44 uA} 1075 -420 0 0 0.2 0.2 {layer=4}
 T {1.623 V} 1220 -362 0 0 0.2 0.2 {layer=4}
-T {6.83 uA} 775 -212 0 0 0.2 0.2 {layer=4}
-T {8.21 uA} 1075 -232 0 0 0.2 0.2 {layer=4}
-T {0.797 V} 775 -112 0 0 0.2 0.2 {layer=4}
-T {0.811 V} 1075 -112 0 0 0.2 0.2 {layer=4}
-T {0.727 V} 900 18 0 0 0.2 0.2 {layer=4}
-T {3.76 uA each, 15.0 uA in all} 1300 300 0 0 0.2 0.2 {layer=4}
+T {7.44 uA} 775 -212 0 0 0.2 0.2 {layer=4}
+T {8.82 uA} 1075 -232 0 0 0.2 0.2 {layer=4}
+T {0.793 V} 775 -112 0 0 0.2 0.2 {layer=4}
+T {0.808 V} 1075 -112 0 0 0.2 0.2 {layer=4}
+T {0.715 V} 900 18 0 0 0.2 0.2 {layer=4}
+T {4.06 uA each, 16.3 uA in all} 1300 300 0 0 0.2 0.2 {layer=4}
 T {1.636 V} 1315 -192 0 0 0.2 0.2 {layer=4}
-T {1.35 uA from vmid into rz} 1300 15 0 0 0.2 0.2 {layer=4}
+T {1.36 uA from vmid into rz} 1300 15 0 0 0.2 0.2 {layer=4}
 T {1.623 V} 2400 -282 0 0 0.2 0.2 {layer=4}
 T {1.618 V, equal to d while s is high} 2300 78 0 0 0.2 0.2 {layer=4}
