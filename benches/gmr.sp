@@ -40,8 +40,8 @@ ep p vmid dif 0 0.5
 en n vmid dif 0 -0.5
 vddp vddp 0 {vdd}
 xprobe vddp 0 vmid nb pd p n z x vdta
-xr1 z vmid 0 rppd w=0.5u l=38.65u
-xr2 x vmid 0 rppd w=0.5u l=38.65u
+xr1 z vmid 0 rppd w=1u l=76.66u
+xr2 x vmid 0 rppd w=1u l=76.66u
 cz z 0 30f
 cx x 0 30f
 

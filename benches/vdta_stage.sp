@@ -25,8 +25,8 @@ xdut vdd vssd mid nb pd p n x wave_sub
 xload vddl 0 mid nb pd x mid zl xl vdta
 vazl zl zr 0
 vaxl xl xr 0
-xrl1 zr mid 0 rppd w=0.5u l=38.65u
-xrl2 xr mid 0 rppd w=0.5u l=38.65u
+xrl1 zr mid 0 rppd w=1u l=76.66u
+xrl2 xr mid 0 rppd w=1u l=76.66u
 
 * probe currents into the block's z and x and the load cell's z and x
 iz mid xdut.z dc 0 ac 0

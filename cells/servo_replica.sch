@@ -196,10 +196,10 @@ N 1060 -160 1120 -160 {lab=vss}
 C {lab_pin.sym} 1120 -160 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {XQ1, XQ2: copy of the
 VDTA first stage} 780 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 -40 0 0 {name=Q4 model=rppd spiceprefix=X w=0.5u l=20.4u body=vss value=10.6k}
+C {sg13g2_pr/rppd.sym} 760 -40 0 0 {name=Q4 model=rppd spiceprefix=X w=1u l=40.59u body=vss value=10.6k}
 N 760 -130 760 -70 {lab=rsb}
 N 760 -10 760 40 {lab=rt}
-C {sg13g2_pr/rppd.sym} 1060 -40 0 0 {name=Q3 model=rppd spiceprefix=X w=0.5u l=20.4u body=vss value=10.6k}
+C {sg13g2_pr/rppd.sym} 1060 -40 0 0 {name=Q3 model=rppd spiceprefix=X w=1u l=40.59u body=vss value=10.6k}
 N 1060 -130 1060 -70 {lab=rsa}
 N 1060 -10 1060 40 {lab=rt}
 T {XQ3, XQ4: copy of the
@@ -242,17 +242,17 @@ N -900 460 700 460 {lab=nb}
 N 700 460 700 220 {lab=nb}
 N 700 220 1160 220 {lab=nb}
 N 1060 -340 1770 -340 {lab=rz}
-C {sg13g2_pr/rppd.sym} 1300 -240 0 0 {name=Q11 model=rppd spiceprefix=X w=0.5u l=38.65u body=vss value=20.0k}
+C {sg13g2_pr/rppd.sym} 1300 -240 0 0 {name=Q11 model=rppd spiceprefix=X w=1u l=76.66u body=vss value=20.0k}
 N 1300 -340 1300 -270 {lab=rz}
 N 1300 -210 1300 -170 {lab=rp1}
 C {lab_wire.sym} 1300 -190 0 0 {name=l22 sig_type=std_logic lab=rp1}
-C {sg13g2_pr/rppd.sym} 1300 -140 0 0 {name=Q12 model=rppd spiceprefix=X w=0.5u l=38.65u body=vss value=20.0k}
+C {sg13g2_pr/rppd.sym} 1300 -140 0 0 {name=Q12 model=rppd spiceprefix=X w=1u l=76.66u body=vss value=20.0k}
 N 1300 -110 1300 -60 {lab=vmid}
-C {sg13g2_pr/rppd.sym} 1480 -240 0 0 {name=Q13 model=rppd spiceprefix=X w=0.5u l=38.65u body=vss value=20.0k}
+C {sg13g2_pr/rppd.sym} 1480 -240 0 0 {name=Q13 model=rppd spiceprefix=X w=1u l=76.66u body=vss value=20.0k}
 N 1480 -340 1480 -270 {lab=rz}
 N 1480 -210 1480 -170 {lab=rp2}
 C {lab_wire.sym} 1480 -190 0 0 {name=l23 sig_type=std_logic lab=rp2}
-C {sg13g2_pr/rppd.sym} 1480 -140 0 0 {name=Q14 model=rppd spiceprefix=X w=0.5u l=38.65u body=vss value=20.0k}
+C {sg13g2_pr/rppd.sym} 1480 -140 0 0 {name=Q14 model=rppd spiceprefix=X w=1u l=76.66u body=vss value=20.0k}
 N 1480 -110 1480 -60 {lab=vmid}
 N 1300 -60 1480 -60 {lab=vmid}
 C {lab_pin.sym} 1300 -60 0 0 {name=l24 sig_type=std_logic lab=vmid}

@@ -6,8 +6,8 @@
 XV vdd vss vmid nb pd p n z x vdta
 
 * port resistors
-XR1 z vmid vss rppd w=0.5u l=38.65u ; port resistor unit, 20 kOhm
-XR2 x vmid vss rppd w=0.5u l=38.65u ; port resistor unit, 20 kOhm
+XR1 z vmid vss rppd w=1u l=76.66u ; port resistor unit, 20 kOhm, 1 um wide for matching
+XR2 x vmid vss rppd w=1u l=76.66u ; port resistor unit, 20 kOhm, 1 um wide for matching
 
 * wire loads
 XC1 z vss cparasitic C=2f ; z to R1
