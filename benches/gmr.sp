@@ -5,10 +5,10 @@ gmr: gain of the servo replica and of a loaded stage, tail current, settling and
 * a tiny shunt on every node keeps the held nodes solvable at the sampler edges
 .option rshunt=1e12
 
-.param duty=0.5 gap_at=1 gap_len=12.5u tstop=40u rip=0
+.param duty=0.5 gap_at=1 gap_len=12.5u tstop=40u rip=0 rip_freq=100k rip_delay=20u
 
 * supplies and mid-rail
-vdd vdd 0 dc {vdd} sin({vdd} {rip} 100k 20u)
+vdd vdd 0 dc {vdd} sin({vdd} {rip} {rip_freq} {rip_delay})
 vmids vmids 0 {vdd/2}
 rmid vmids vmid 10
 

@@ -319,6 +319,34 @@ The first wake run (tt) found three faults, all still open:
 - bias_ok reaches 1.063 times vddl for a few ns on its edges, by feedthrough in the
   down-shifter. The high level itself sits at vddl.
 
+Passband gain under mismatch
+----------------------------
+
+The project's row for the passband gain under mismatch (the ac bench's gain at 10 kHz in
+each of the eight tt samples, -1 to 1 dB) was first read from the full run of 561a91b: the
+gain spread from -1.28 to +0.84 dB and moved with the cutoff (470.7 to 521.1 kHz), about
+0.04 dB for each kHz. A common error of g in every stage moves both together, so we looked
+for what sets a stage's gain mismatch. The vdta_stage bench under 30 mismatch samples at tt
+(design run) gives the second stage's gain at the first stage's bias, 0.77% one sigma, and
+the tail current that a stage needs for g = 1, 2.4% one sigma.
+
+1. Source degeneration of 20 kOhm in each PMOS mirror (0.15 V at 7.5 uA), on the reasoning
+   that a 2 um by 2 um mirror carries about 2 mV of threshold mismatch: 0.72% one sigma
+   (vdta_stage, 30 samples), so the mirror is not the main term. A 40 kOhm version left the
+   mirror without headroom above an 8 uA tail unit, where g fell to 0.42 and the bisection
+   of the bench stopped at its range limit, a state that a servo could also be driven into.
+   Not kept.
+2. The degeneration and port resistors 1 um wide instead of 0.5 um, at the same values. The
+   kit's rppd mismatch has a 0.01 um edge term besides its 1.5% sheet term, and across a
+   0.5 um bar the edge term is as large as the sheet term. The stage mismatch fell to 0.54%
+   and the tail spread to 1.7% (vdta_stage, 30 samples), and over the eight ac samples the
+   gain spread from -0.84 to +0.48 dB and the cutoff from 478.7 to 509.8 kHz (design run of
+   the ac bench on the 10.3 kOhm stage, branch match). The wider bars add about 5% to the
+   z and x node capacitance: the z pole went from 107.8 to 102.8 MHz and the loop margins
+   moved by under 0.1 dB (loops bench, tt and slow_cold: 7.52 and 7.41 dB for the C1 to L2
+   loop). The same widths went onto the 10.6 kOhm stage of the distortion work, where the
+   stage mismatch reads 0.52% (vdta_stage, 30 samples, integration branch).
+
 CI time
 -------
 
@@ -341,3 +369,67 @@ patience = 2) took 83 minutes; design runs shared the cores for its first 35 min
 second CI run for its last 29. Every bench gave its figure; the vdd-ramp runs took 43 to 46 minutes under that load,
 and thd and psrr 25 to 29 minutes.
 
+
+Crossings
+---------
+
+The shortest bench of each block was run once outside CI at the crossings of the
+specification's ranges, from benches/crossings.toml with ``signoff sim`` (one run each,
+no mismatch). Slow transistors go with fast passives at 3.0 V, fast transistors with slow
+passives at 3.6 V, each at -40 and 125 C, and the fast, hot case with fast passives runs at
+3.0 V. The logic supply is 1.08 V with 3.0 V and 1.32 V with 3.6 V. The runs below were made
+on the circuits of commit 2b50a35, before the distortion, resistor-width and clock-gate
+changes of this round.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdta_stage: tail for g = 1, HD3 at z
+     - gmr: replica gain, tail unit
+     - startup: from release, from ramp
+     - ac: cutoff, 2 MHz, gain
+   * - ss, bcs, -40 C, 3.0 V
+     - 15.38 uA, 0.059%
+     - 1.0003, 3.88 uA
+     - 3.37 us, 4.30 us
+     - 617.4 kHz, 41.1 dB, -0.09 dB
+   * - ss, bcs, 125 C, 3.0 V
+     - 26.06 uA, 0.022%
+     - 0.9991, 6.94 uA
+     - 11.13 us (missed), 5.40 us (missed)
+     - 591.9 kHz, 41.9 dB, -0.36 dB
+   * - ff, wcs, -40 C, 3.6 V
+     - 9.86 uA, 0.113%
+     - 0.9996, 2.48 uA
+     - 3.32 us, 5.19 us (missed)
+     - 422.8 kHz, 54.7 dB, 0.19 dB
+   * - ff, wcs, 125 C, 3.6 V
+     - 16.35 uA, 0.039%
+     - 0.9996, 4.10 uA
+     - 3.39 us, 4.03 us
+     - 407.4 kHz, 55.7 dB, 0.01 dB
+   * - ff, bcs, 125 C, 3.0 V
+     - 23.23 uA, 0.028%
+     - 0.9988, 5.85 uA
+     - 3.23 us, under 0 us
+     - 596.9 kHz, 42.1 dB, -0.19 dB
+
+The follower (sfbuf_dev) kept a gain of 0.997 to 0.998, at least 0.55 V of headroom (ss,
+bcs, -40 C) and 54 to 61 dB of supply rejection at 100 kHz. The shifters (lvlshift_dev)
+switched within 7.7 ns, drew at most 15.5 nA static and forced power-down within 2.1 us of
+losing vddl. The servo locked at every crossing, within 0.12% of g = 1.
+
+Two rows were missed at the crossings. The bias start-up (row bias_startup, at most 5 us)
+took 11.13 us from the release at ss, bcs, 125 C. There the reset level of vh puts the tails
+at 79% of their locked 6.89 uA, and each update of the servo (one every two clock periods)
+takes out only about a quarter of the error, because the tail line driver's 20 kOhm sets a
+fixed current step per volt on vh while the locked current is 1.8 times that at tt (transient
+copy of the startup bench with vh and the tail current printed every 0.5 us). The supply-ramp
+case took 5.40 us there and 5.19 us at ff, wcs, -40 C. Both stand on the pending list with
+their figures.
+
+The third harmonic of one stage is largest at ff, wcs, -40 C (0.113% at z, against 0.078% at
+slow_cold), because fast, cold transistors and high resistors reach g = 1 on the least
+current (9.86 uA a stage). The thd bench is not the block's shortest bench, so the whole
+filter's distortion at that crossing is given with the thd run below.
