@@ -7,7 +7,9 @@
 * logic to vdd; the shifters force power-down without vddl
 xls_en vdd vddl vss bias_en on pd lvlshift
 xls_rel vdd vddl vss release rel relb lvlshift
-xls_ck vdd vddl vss clk ck ckb lvlshift
+* the clock is gated on vddl ahead of its shifter, so nothing toggles from vdd in power-down
+xgate vddl vss clk bias_en ckg clock_gate
+xls_ck vdd vddl vss ckg ckb ck lvlshift
 xds_ok vddl vss ok_hv bias_ok dnshift
 
 * bias and gain servo
