@@ -68,3 +68,35 @@ N 300 180 300 300 {lab=vss}
 T {XCy: line to the
 clock shifter} 580 -10 0 0 0.2 0.2 {}
 T {XCs: stack node} 200 230 0 0 0.2 0.2 {}
+T {Operating point in green: ngspice transients at tt, 27 C, vdd = 3.3 V, vddl = 1.2 V, 1 MHz clock. Power-down levels from the whole filter (pd_current bench),
+awake levels from this gate driving the clock shifter alone. Awake, ck rises 2.7 ns after clk and falls 4.9 ns after it (50% crossings).} -100 400 0 0 0.25 0.25 {layer=4}
+T {node
+clk
+bias_en
+y
+stack} -100 480 0 0 0.2 0.2 {layer=4}
+T {power-down
+clk high
+1.2
+0
+1.20
+0.78} 0 480 0 0 0.2 0.2 {layer=4}
+T {power-down
+clk low
+0
+0
+1.20
+0.57} 120 480 0 0 0.2 0.2 {layer=4}
+T {awake
+clk high
+1.2
+1.2
+0
+0} 240 480 0 0 0.2 0.2 {layer=4}
+T {awake
+clk low
+0
+1.2
+1.2
+0} 360 480 0 0 0.2 0.2 {layer=4}
+T {1.20 V in power-down} 440 -140 0 0 0.2 0.2 {layer=4}
