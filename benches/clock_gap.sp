@@ -26,6 +26,9 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
+* The sequencer's XSPICE devices drop trtol to 1 unless xtrtol is set. We keep ngspice's
+* default of 7, as in the benches without them, which runs the transient 1.4 times faster.
+set xtrtol=7
 save v(out) v(vmid) v(ready)
 tran 10n 50u
 let vo = v(out) - v(vmid)

@@ -11,8 +11,9 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 set num_threads=1
 * The record ends in the clock's high half, the level that the clock keeps in the analyses
 * below, so the solver starts from a state close to the held one.
-tran 10n 20.75u
-meas tran vh_settled avg v(xdut.xbody.xbias.xint.vh) from=17.75u to=20.75u
+* The servo has settled by 12 us at every corner.
+tran 10n 14.75u
+meas tran vh_settled avg v(xdut.xbody.xbias.xint.vh) from=11.75u to=14.75u
 let logic_high = v(vddl)[0]
 
 * awake operating point

@@ -10,8 +10,12 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
+* The sequencer's XSPICE devices drop trtol to 1 unless xtrtol is set. We keep ngspice's
+* default of 7, as in the benches without them, which runs the transient 1.4 times faster.
+set xtrtol=7
 save v(out) v(vmid)
-tran 20n 80u 38u
+* The output has settled 13 us after wake-up, and the last 50 kHz period is measured.
+tran 20n 40u 20u
 wrdata thd.txt v(out)
 .endc
 .include $ROOT/benches/spur.inc

@@ -3,20 +3,23 @@
 .include $ROOT/spice/wavefilter.inc
 .include $ROOT/benches/common_tran.inc
 Vdd vdd 0 {vdd}
-Ven en_src 0 pwl(0 0 2u 0 2.005u {vddl} 45u {vddl} 45.005u 0)
+Ven en_src 0 pwl(0 0 2u 0 2.005u {vddl} 39u {vddl} 39.005u 0)
 Ren en_src en 50
-Vsig sig 0 pwl(0 {vdd/2+0.05} 30u {vdd/2+0.05} 30.1u {vdd/2})
+Vsig sig 0 pwl(0 {vdd/2+0.05} 24u {vdd/2+0.05} 24.1u {vdd/2})
 Rsig sig in 1k
 xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
+* The sequencer's XSPICE devices drop trtol to 1 unless xtrtol is set. We keep ngspice's
+* default of 7, as in the benches without them, which runs the transient 1.4 times faster.
+set xtrtol=7
 save v(out) i(Vdd) v(bias_ok) v(vddl) v(en) v(ready)
-tran 10n 65u
+tran 10n 59u
 wrdata wake.txt v(out)
-meas tran idd avg i(Vdd) from=38u to=44u
-meas tran ipd avg i(Vdd) from=58u to=65u
-meas tran okmax max v(bias_ok) from=0 to=65u
+meas tran idd avg i(Vdd) from=32u to=38u
+meas tran ipd avg i(Vdd) from=52u to=59u
+meas tran okmax max v(bias_ok) from=0 to=59u
 let half = vecmax(v(vddl))/2
 meas tran t_ready when v(ready)=$&half rise=1
 let idd_ua = -idd*1e6

@@ -19,8 +19,12 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
+* The sequencer's XSPICE devices drop trtol to 1 unless xtrtol is set. We keep ngspice's
+* default of 7, as in the benches without them, which runs the transient 1.4 times faster.
+set xtrtol=7
 save v(out) v(vmid) v(ready) v(vddl)
-tran 20n 140u
+* Ready rises by 125 us at every corner, and the output has settled 10 us later.
+tran 20n 135u
 * The input is referred to vmid, which rides on the ramp, so the output is judged against it.
 let vo = v(out) - v(vmid)
 wrdata wake_ramp.txt vo v(ready)

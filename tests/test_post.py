@@ -102,6 +102,39 @@ class Files(unittest.TestCase):
             self.assertAlmostEqual(float(figures["thd_db"]), -40 + 20 * math.log10(1 / 0.97), delta=0.05)
             self.assertAlmostEqual(float(figures["gain_db"]), 20 * math.log10(0.97), delta=0.01)
 
+    def test_thd_command_on_the_last_period(self):
+        # a third harmonic of 2% before the last period must not count
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "out.txt")
+            time, values = tone(50e3, [0.05, 0.0005], 60e-6, 20e-9)
+            _, early = tone(50e3, [0, 0, 0.001], 60e-6, 20e-9, offset=0)
+            values = [v + (e if t < 40e-6 else 0) for t, v, e in zip(time, values, early)]
+            write(path, time, values)
+            result = self.run_post("thd", path, "50e3", "1", "0.05")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["thd_db"]), -40, delta=0.05)
+
+    def test_psrr_command(self):
+        # 0.5 mV at 100 kHz for 50 mV of ripple is 40 dB; twice the ripple before the last
+        # period must not count
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "out.txt")
+            time, values = tone(100e3, [0.0005], 30e-6, 10e-9)
+            values = [1.65 + 2 * (v - 1.65) if t < 20e-6 else v for t, v in zip(time, values)]
+            write(path, time, values)
+            result = self.run_post("psrr", path, "100e3", "1", "0.05")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(float(result.stdout.split(" = ")[1]), 40.0, delta=0.02)
+
+    def test_psrr_window_longer_than_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "out.txt")
+            write(path, *tone(100e3, [0.0005], 8e-6, 10e-9))
+            result = self.run_post("psrr", path, "100e3", "1", "0.05")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertEqual(result.stdout, "")
+
     def test_missing_file_fails(self):
         result = self.run_post("thd", "/nonexistent/out.txt", "50e3", "2", "0.05")
         self.assertNotEqual(result.returncode, 0)
