@@ -15,7 +15,7 @@ set num_threads=1
 set xtrtol=7
 save v(out) v(vmid)
 * The output has settled 13 us after wake-up, and the last 50 kHz period is measured.
-tran 20n 40u 20u
+tran 20n 40u 19u
 wrdata thd.txt v(out)
 .endc
 .include $ROOT/benches/spur.inc
