@@ -87,6 +87,9 @@ def period_mean(time, values, period, step):
     if count < 2:
         raise WaveError("averaging period is shorter than two grid steps")
     grid = [time[0] + step * k for k in range(int((time[-1] - time[0]) / step) + 1)]
+    # Rounding can put the last grid point a hair past the record's end.
+    if grid[-1] > time[-1]:
+        grid.pop()
     level = sample(time, values, grid)
     out_time, out_value, running = [], [], sum(level[:count])
     for k in range(count, len(level)):

@@ -81,6 +81,15 @@ class Settle(unittest.TestCase):
         seconds, _ = post.settle_time(time, values, 5e-6, 40e-6, 0.5e-3, 2e-6)
         self.assertAlmostEqual(seconds, 15.5e-6, delta=20e-9)
 
+    def test_record_end_on_the_grid(self):
+        # 59 us / 5 ns rounds the last grid point past the end of the record
+        time = [k * 10e-9 for k in range(5901)]
+        time[-1] = 59e-6
+        values = [2.7 if t > 10e-6 else 1.65 for t in time]
+        mean_time, mean_value = post.period_mean(time, values, 1e-6, 5e-9)
+        self.assertLessEqual(mean_time[-1], 59e-6)
+        self.assertAlmostEqual(mean_value[-1], 2.7, delta=1e-9)
+
     def test_unsettled_fails(self):
         time, values = self.step(20e-6)
         with self.assertRaises(post.WaveError):
