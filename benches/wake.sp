@@ -11,9 +11,8 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
-* The sequencer's XSPICE devices drop trtol to 1 unless xtrtol is set. We keep ngspice's
-* default of 7, as in the benches without them, which runs the transient 1.4 times faster.
-set xtrtol=7
+* This bench keeps the trtol of 1 that the sequencer's XSPICE devices force, because at 7 the
+* few-ns bias_ok peak read 0.0003 of vddl low at fast_hot, a fifth of its margin.
 save v(out) i(Vdd) v(bias_ok) v(vddl) v(en) v(ready)
 tran 10n 59u
 wrdata wake.txt v(out)
