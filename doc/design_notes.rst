@@ -319,6 +319,35 @@ The first wake run (tt) found three faults, all still open:
 - bias_ok reaches 1.063 times vddl for a few ns on its edges, by feedthrough in the
   down-shifter. The high level itself sits at vddl.
 
+Power-down current and bias_ok
+------------------------------
+
+The clock keeps running in power-down, and the clock's level shifter used to toggle its
+latch and output inverters from vdd on every edge. That was 670 nA of the 716 nA drawn at
+fast_hot (pd_current design bench, with the supply split by device in a copy of the run). A
+NAND on vddl (clock_gate) now gates clk with bias_en ahead of the shifter, so in power-down
+the shifter's input rests at vddl and ck rests low. The sequencer raises bias_en just after a
+rising clk edge, so the gated ck rises together with the servo's release. With the gate, both
+shifters and servo_clock simulated alone at the three corners, the chopper phase still toggles
+first one period after the release, within 2 ns of the ungated netlist. The wake bench gives
+68.0 nA at fast_hot, 27.3 nA at tt and 11.2 nA at slow_cold, with settling unchanged (design
+runs of 005d3f7). Of the 61.9 nA left at fast_hot, the pull-up chains of the three vddl
+detectors carry 41.8 nA, the bias cell 9.7 nA, the wave equivalents 3.8 nA and the follower
+1.9 nA. A detector chain of nine devices instead of six cut one detector only from 15.1 to
+11.3 nA, and one of twelve stopped with "timestep too small" with vddl floating at fast_hot,
+so the chains stay as they are.
+
+bias_ok's overshoot came on its falling edge, at the entry to power-down, and not on the clock
+edges. The bias cell pulls the down-shifter's input low in about 0.3 ns, the 1 um input PMOS
+then drove the internal node to vddl in about 0.6 ns, and through the output inverter's
+gate-drain overlap that edge lifted bias_ok to 1.063 times vddl before its NMOS turned on. The
+input PMOS is now 0.3 by 2 um, so the internal node rises over several ns while the output
+PMOS holds bias_ok at vddl. The wake bench gives 1.0077, 1.0225 and 1.0032 times vddl at tt,
+slow_cold and fast_hot (design runs of 005d3f7). bias_ok now falls 7.5 ns after its input at
+tt instead of 1.4 ns, which the sequencer's asynchronous clear does not notice. With vddl
+rising at slow_cold, an undriven down-shifter input now reads high for 1.0 us instead of
+0.67 us; bias_en is still low then, so the sequencer ignores it.
+
 Passband gain under mismatch
 ----------------------------
 
@@ -369,6 +398,71 @@ patience = 2) took 83 minutes; design runs shared the cores for its first 35 min
 second CI run for its last 29. Every bench gave its figure; the vdd-ramp runs took 43 to 46 minutes under that load,
 and thd and psrr 25 to 29 minutes.
 
+
+The transient benches that carry the sequencer ran with trtol forced to 1, because ngspice
+lowers trtol for XSPICE devices unless the control variable xtrtol is set. thd, psrr,
+wake_ramp and clock_gap now set xtrtol=7, the default that the benches without XSPICE devices
+already use, and run 1.4 to 1.8 times faster. At 7 the wake bench read its few-ns bias_ok peak
+0.0003 of vddl low at fast_hot, a fifth of that row's margin at the time, so wake keeps trtol
+1. reltol stays at 1e-4, because with xtrtol=7 both reltol=1e-3 and chgtol=1e-14 stopped with
+"timestep too small" on the clock node (thd at slow_cold, wake_ramp at tt), and reltol=1e-3 in
+the ac bench's settling transient moved the tt shape error from 0.055 to 0.115 dB.
+
+Each record now ends once its figure is measured. thd measures the period from 20 to 40 us.
+psrr starts its ripple at 14 us and measures 26 to 36 us. wake judges settling up to 24 us and
+moves its current windows earlier with the same delays. wake_ramp ends at 135 us, and ac and
+noise average the servo level from 11.75 to 14.75 us. The cuts were first checked on the saved
+waveforms of the 561a91b run, then each bench was run again. Against the committed settings,
+every figure compared moved by less than a tenth of its margin at tt and at the corner of the
+smallest margin, except the shape error of ac sample 5, which moved 0.0083 dB against a tenth
+of 0.0079 dB; the row's figure, the worst sample (sample 4), moved 0.005 dB.
+
+.. list-table:: Wall time of single benches, before (full run of 561a91b) and after (design runs on branch time, other work on the cores)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before (s)
+     - After (s)
+   * - thd
+     - tt, slow_cold
+     - 2167, 2214
+     - 554, 628
+   * - psrr
+     - tt, fast_hot
+     - 2099, 2071
+     - 489, 408
+   * - wake
+     - tt, fast_hot
+     - 1466, 971
+     - 887, 931
+   * - wake_ramp
+     - tt, slow_cold
+     - 2060, 2041
+     - 1433, 1350
+   * - clock_gap
+     - tt
+     - 808
+     - 449
+   * - ac
+     - tt, slow_cold, fast_hot
+     - 420, 426, 405
+     - 196, 201, 163
+   * - ac, one mismatch sample
+     - tt
+     - 237 to 268
+     - 172 to 210
+   * - noise
+     - tt
+     - 279
+     - 156
+
+wake_ramp stays the slowest bench, because the 100 us supply ramp must be simulated whole, and
+it has a 45 minute time-out of its own (minutes = 45). Adding the corners not run above at
+their old ratios, the whole CI comes to about 270 core-minutes, more than the 240 that 30
+minutes on 8 cores allows. In the committed thd runs about 600 timepoints fall on each clock
+edge, and every "timestep too small" named the clock node, so the clock path is the next place
+to look.
 
 Crossings
 ---------
