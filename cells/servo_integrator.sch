@@ -385,8 +385,8 @@ N 1630 310 1620 310 {lab=vss}
 N 1580 280 1560 280 {lab=nb}
 N 1560 280 1560 200 {lab=nb}
 N 1560 200 1620 200 {lab=nb}
-T {XT3: diode of
-the tail unit} 1440 330 0 0 0.2 0.2 {}
+T {XT3: diode, 1 um against
+the 1.08 um tail units} 1440 330 0 0 0.2 0.2 {}
 N 1620 100 2200 100 {lab=nb}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 280 0 0 {name=P3 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1}
