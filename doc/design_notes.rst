@@ -40,9 +40,44 @@ enters g, and R/ro moves by under 0.1% across the corners (vdta_stage at three c
 The tail current for g = 1 reacts steeply to the degeneration resistor (10.0 kOhm needs
 13.8 uA, 10.5 kOhm needs 15.6 uA), because the body effect scales the resistor's weight.
 
-The third harmonic of one stage at 50 mV peak is 0.055% at tt and 0.078% at slow_cold,
-against 0.07% aimed at. It meets 0.07% only at 15.5 uA a stage, which the 0.5 mA budget
-cannot carry with the bias and follower.
+The full-wave stages compress in phase, so their third harmonics add at the output. With
+10.3 kOhm of degeneration one stage gave 0.078% at 50 mV peak at slow_cold (vdta_stage
+design bench), and the whole filter -39.35 dB (thd bench, full run of 7def869).
+
+Two changes brought the filter to -41.32 dB at slow_cold (thd bench, design run of 2362051).
+The r0 VDTA of wave_l1 drives nothing until the high-pass output exists, so its nb pin is tied
+to vss and its pd pin to vdd. Its parks then hold z and refl at vmid, and it frees about
+32 uA. That current goes into longer degeneration resistors (10.6 kOhm), which need a 16.2 uA
+tail for g = 1 at tt and give 0.061% a stage at slow_cold. The tail units are 8% wider than
+the servo's 1 um diode, so nb at lock and the integrator's reset level did not move. The
+replica and the bias benches' tail load (104 units, 13 running VDTAs) follow the cell.
+
+.. list-table:: Distortion after the change (thd bench, design runs of 2362051 and 60d4fe0; one stage from vdta_stage)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - THD (dB)
+     - -44.15
+     - -41.32
+     - -48.80
+   * - one stage, third harmonic at z (%)
+     - 0.044
+     - 0.061
+     - 0.025
+
+The supply current at tt went to 484.8 uA (wake bench) and the output noise to 244.9 uVrms
+(noise bench), against 242.6 before. With the resistors later made 1 um wide at the same
+values (see the passband gain under mismatch), the thd bench gives -41.33 dB at slow_cold
+(design run of 7fb687b).
+
+A larger share of degeneration at the same current did not pay. A 40 um pair with 10.9 kOhm
+gave 0.061% at slow_cold, as the 32 um pair does, and moved the z pole from 98 to 82 MHz. A
+smaller pair is the weaker lever for the same current: 16 um at 10.3 kOhm gave 0.034% at
+20.8 uA, while 11.4 kOhm with the 32 um pair gave 0.030% at 20.7 uA (design copies of the
+vdta_stage bench). Either current would put the supply over 500 uA.
 
 Bias and gain servo
 -------------------

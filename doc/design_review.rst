@@ -96,8 +96,10 @@ that covers it. Where the covering run has not been made yet, the entry says so.
      - serious
      - A down-shifter (dnshift) made of hv devices on vddl carries bias_ok, and it reads
        low while the bias is off or vdd is absent.
-     - wake bench: project row bias_ok_swing, still open for a 1.063 times vddl peak on the
-       edges by feedthrough; the high level sits at vddl.
+     - wake bench: project row bias_ok_swing. The 1.063 times vddl peak came on bias_ok's
+       falling edge through the output inverter's overlap; with a weak input PMOS in the
+       down-shifter it reads 1.0077 (tt), 1.0225 (slow_cold) and 1.0032 (fast_hot), design
+       runs of 005d3f7.
    * - The stage gain follows the clock's duty: at 45/55 the tail current falls 8.6% and the
        stage gain 2.3%, about -12% on the cutoff, because the servo integrates the replica's
        offset over two windows that the duty makes unequal.
@@ -133,24 +135,37 @@ that covers it. Where the covering run has not been made yet, the entry says so.
      - project row ready_after_valid (wake_ramp bench) at every corner.
    * - The bias benches loaded nb with 56 tail units where the filter has 113.
      - minor
-     - The bias benches include one 113-unit load, typed out by tools/tail_load.py.
+     - The bias benches include one load of the filter's tail units, typed out by
+       tools/tail_load.py: 104 units since the r0 VDTA of wave_l1 was powered down (the
+       earlier count of 113 was one more than the 112 on nb).
      - row bias_startup (startup bench) at every corner.
    * - 50 mVpp of supply ripple at exactly the clock frequency moved g by -0.15% through
        the chopper, which the 100 kHz PSRR row cannot see.
      - minor
-     - None yet. The packet servo's windows and delays also ride on vdd, so the case still
-       applies: 50 mVpp at 1 MHz, at one phase to the clock, moved the tails by -0.40% and
-       the loaded stage's gain by -0.13% (gmr bench copy, tt, design run).
-     - one phase at tt only; other phases and corners not run; on the pending list.
+     - None. The packet servo's windows and delays also ride on vdd, so the case still
+       applies, but within the 0.5% budget for g: 50 mVpp at 1 MHz moved the tails by -0.87
+       to +0.84% at tt and -0.64 to +0.62% at fast_hot over four phases to the clock, and
+       the loaded stage's gain by -0.25 to +0.25% (gmr bench with the ripple's frequency and
+       delay as parameters, design runs of 9a27932).
+     - gmr bench at tt and fast_hot, four phases each. At slow_cold the bench stopped with
+       "timestep too small" at 19 us, before the ripple starts, on that netlist, so slow_cold
+       was not measured.
    * - The passband gain row is never run under mismatch, and a 486 to 518 kHz cutoff spread
        suggests about 0.7 dB of gain spread at tt.
-     - minor
-     - None yet.
-     - not run; on the pending list.
+     - moderate
+     - The project row passband_gain_mismatch runs the ac bench's gain in the eight tt
+       samples. It read -1.28 to +0.84 dB on the earlier stage (full run of 561a91b). The
+       degeneration and port resistors are now 1 um wide, which cut a stage's gain mismatch
+       from 0.77% to 0.54% (vdta_stage, 30 samples).
+     - project row passband_gain_mismatch; ac bench with eight samples, -0.84 to +0.48 dB
+       (design run, branch match).
    * - The first full CI run took about an hour on 8 cores against the 30 minutes aimed at.
      - minor
-     - None yet; the transient records have to be shortened.
-     - CI wall time, printed by each run; on the pending list.
+     - Records end once their figure is measured, and the four benches with the sequencer
+       and no few-ns figure set xtrtol=7 (ngspice forces trtol to 1 when XSPICE devices are
+       present). The slowest bench is wake_ramp, 1433 s at tt (design run of 98d09f4), and the
+       whole CI is estimated at about 270 core-minutes against 240.
+     - CI wall time of the final run, in the design notes; on the pending list.
 
 Review of the packet servo
 --------------------------
@@ -217,3 +232,44 @@ listed here with the same columns.
      - The integrator is 0.9 pF again: the tails are within 0.5% 7.5 us after release at
        fast_hot instead of 13.2 us (gmr bench).
      - project rows gap_ready and gap_recovery, and the row settling, at every corner.
+
+Corners and crossings
+---------------------
+
+Closing the rows at the three corners, and running each block's shortest bench at the
+crossings of the specification's ranges, found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The clock runs in power-down and toggles the clock's level shifter from vdd: 721 nA
+       at fast_hot against 200 nA, 670 nA of it in that shifter.
+     - serious
+     - A NAND on vddl (clock_gate) gates clk with bias_en ahead of the shifter.
+     - row powerdown_current (wake bench at fast_hot); row powerdown_no_vddl.
+   * - THD at slow_cold was -39.35 dB, because the third harmonics of the full-wave stages
+       add in phase.
+     - serious
+     - The r0 VDTA of wave_l1, which drives nothing yet, is powered down, and its current
+       goes into 10.6 kOhm degeneration (16.2 uA a stage at tt).
+     - row thd at every corner.
+   * - At the crossing of fast transistors, slow passives and -40 C (3.6 V) a stage reaches
+       g = 1 on 9.9 uA, and THD is -37.70 dB.
+     - serious
+     - None yet. More current at that corner alone needs a bias whose reset and lock
+       track the passives; the supply row at tt leaves about 15 uA.
+     - thd bench in the crossings configuration (design run of 7fb687b); on the pending
+       list.
+   * - At slow transistors, fast passives and 125 C (3.0 V) the bias start-up takes 11.13 us
+       from the release: the integrator's reset level puts the tails at 79% of their locked
+       current, and each update takes out a quarter of the error.
+     - moderate
+     - None yet. The reset level and the update size would have to follow the locked
+       current.
+     - startup bench in the crossings configuration (design runs of 2b50a35); on the
+       pending list, with the 5.19 and 5.40 us supply-ramp cases.
