@@ -288,6 +288,17 @@ the tail current, or holds the integrator in reset until vdd is in range, withou
 bias start-up on the startup bench's 10 us ramp (holding it in reset while the ramp detector
 is tripped would leave the tails at their 93% reset level for about 10 us at slow_cold).
 
+Supply ripple at exactly the clock frequency reaches the servo through its windows and
+delays, which ride on vdd, and the 100 kHz PSRR row cannot see it. The gmr bench takes the
+ripple's amplitude, frequency and delay as parameters. With 50 mVpp at 1 MHz starting at four
+phases to the clock (20, 20.25, 20.5 and 20.75 us), the tails moved by -0.87, -0.84, +0.84
+and +0.84% at tt and by -0.64, -0.51, +0.62 and +0.52% at fast_hot, and the loaded stage's
+gain by -0.25 to +0.25% at tt (design runs of 9a27932). That is inside the 0.5% budget for g.
+At slow_cold the bench stopped with "timestep too small" at vmid at 19 us, before the ripple
+starts, on that netlist (the 1 um resistors), so slow_cold was not measured with it. The same
+deck with a 4 ns instead of a 5 ns maximum step, or with any one of the resistor groups back
+at 0.5 um, runs through (g = 1.0008), so the stop is numerical.
+
 Under eight mismatch samples at tt the packet servo's replica gain spreads from 0.99648 to
 1.0009, 0.16% one sigma, against 0.36% for the first cut and the 0.2% aimed at (gmr bench,
 design run, seed 1). The tails spread from 3.645 to 3.906 uA, because each sample's replica
