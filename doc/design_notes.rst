@@ -299,6 +299,17 @@ starts, on that netlist (the 1 um resistors), so slow_cold was not measured with
 deck with a 4 ns instead of a 5 ns maximum step, or with any one of the resistor groups back
 at 0.5 um, runs through (g = 1.0008), so the stop is numerical.
 
+The full CI run of e48295e, after this round's changes, gave no figure for the vdd-ramp row
+at two corners. At fast_hot the output rang after the release at 115 us, with up to 0.87 Vpp
+between 120 and 124 us, decaying to 1.25 mVpp in the last microsecond of the 135 us record,
+while ready rose at 116.5 us. The earlier run (7def869) left the output 21 mV high at 115 us,
+so the wound-up tails now take the filter's loops close to their limit: the loop margins of
+7.4 to 7.6 dB allow about 2.4 times the loop gain, and tails 35% or more above their locked
+current raise every stage's g. At slow_cold ngspice stopped with "timestep too small" at
+68.7 us, during the ramp, with the shorter record and xtrtol=7 that passed on the earlier
+circuits (design run of 98d09f4). Both are failures of this round, recorded here, and the
+anti-windup above is still the fix we expect.
+
 Under eight mismatch samples at tt the packet servo's replica gain spreads from 0.99648 to
 1.0009, 0.16% one sigma, against 0.36% for the first cut and the 0.2% aimed at (gmr bench,
 design run, seed 1). The tails spread from 3.645 to 3.906 uA, because each sample's replica
@@ -509,6 +520,14 @@ their old ratios, the whole CI comes to about 270 core-minutes, more than the 24
 minutes on 8 cores allows. In the committed thd runs about 600 timepoints fall on each clock
 edge, and every "timestep too small" named the clock node, so the clock path is the next place
 to look.
+
+The whole of ``bash .ci/run`` on a clean clone of e48295e (this round's circuits and benches)
+took 2373 s on 8 cores with nothing else running, and its benches added up to 241
+core-minutes. signoff starts the benches in the order of the rows that use them, so
+wake_ramp, whose row is the project's own and comes after the locked ones, started 16.5 to
+17.6 minutes in and ran 1313 s at tt and 1315 s at fast_hot. That run is the critical path.
+The next slowest were wake (737 to 823 s), clock_gap (507 to 554 s), thd (431 to 463 s) and
+psrr (365 to 409 s); every ac run took 160 to 197 s.
 
 Crossings
 ---------

@@ -34,8 +34,9 @@ that covers it. Where the covering run has not been made yet, the entry says so.
      - serious
      - rppd source degeneration in every stage, and the inverter of each summation takes
        the small backward wave. THD at slow_cold stays the principal risk.
-     - row thd at every corner: -42.25 dB tt, -39.35 dB slow_cold (open), -46.95 dB
-       fast_hot (full run of 7def869).
+     - row thd at every corner: -44.16 dB tt, -41.33 dB slow_cold, -48.78 dB fast_hot
+       (full run of e48295e), after the r0 VDTA was powered down and the degeneration
+       lengthened; -39.35 dB at slow_cold before (full run of 7def869).
    * - The three-VDTA loops (L1 to C1, L2 to C2) pass six stage poles and keep only about
        4.5 dB of gain margin.
      - serious
@@ -52,7 +53,9 @@ that covers it. Where the covering run has not been made yet, the entry says so.
        Ready led a valid output by 39 to 66 us (full run of fb3b0bd); with the supply ramp
        detector it is met at tt (+2.9 us, full run of 7def869) and slow_cold (+2.9 us, full
        run of b7025d2) and leads by 6.2 us at fast_hot (both runs), where the servo winds up
-       while vdd is low.
+       while vdd is low. In the full run of e48295e it is met at tt (+2.95 us); at fast_hot
+       the output still rings when the record ends, and at slow_cold ngspice stopped with
+       "timestep too small", so neither gave a figure. Open, on the pending list.
    * - Without vddl the latch-type shifters keep their last state, so the filter stays on
        (about 437 uA against 200 nA) or wakes at random.
      - serious

@@ -21,7 +21,7 @@ does not depend on the clock's duty and holds its state while the clock stops.
             |    |               |               |                             |  |
             |    +------ nb ------+------ nb -----+----------- nb --------------+  |
             |                          cgm_bias (servo)                           |
-            |  lvlshift x3 (bias_en, release, clk)      dnshift (bias_ok)         |
+            |  lvlshift x3 (bias_en, release, gated clk) dnshift (bias_ok)        |
             +---------------------------------------------------------------------+
                  ^ bias_en  ^ release  ^ clk                    | bias_ok
                  |          |          |                        v
@@ -34,41 +34,45 @@ does not depend on the clock's duty and holds its state while the clock stops.
 ## Results
 
 Figures are schematic simulations (every block as transistors, estimated wire loads, no
-layout yet). They come from one `bash .ci/run` on a clean clone of commit 7def869, whose
-`signoff run` took 63 minutes on 8 cores, except the vdd-ramp row at slow_cold, which comes
-from the run of b7025d2 (same circuits and benches, twice the time-out). Rows in bold are not met, and signoff/pending
-gives the reason for each.
+layout yet). They come from one `bash .ci/run` on a clean clone of commit e48295e, which took
+40 minutes on 8 cores. Rows in bold are not met, and signoff/pending gives the reason for each.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| cutoff (kHz) | 400 to 625 | 499.6 | 419.5 | 599.4 |
+| cutoff (kHz) | 400 to 625 | 499.1 | 419.2 | 599.9 |
 | stopband at 2 MHz (dB) | at least 38 | 48.5 | 54.7 | 42.1 |
-| shape, 8 mismatch samples (dB) | at most 1.0 | 0.17 to 0.92 | | |
-| passband gain at 50 kHz (dB) | -1 to 1 | -0.27 | -0.20 | -0.31 |
-| **THD, 100 mVpp at 50 kHz (dB)** | at most -40 | -42.3 | **-39.4** | -47.0 |
+| shape, 8 mismatch samples (dB) | at most 1.0 | 0.12 to 0.40 | | |
+| passband gain at 50 kHz (dB) | -1 to 1 | -0.24 | -0.15 | -0.29 |
+| THD, 100 mVpp at 50 kHz (dB) | at most -40 | -44.2 | -41.3 | -48.8 |
 | PSRR at 100 kHz (dB) | at least 30 | 35.6 | 36.2 | 33.6 |
 | settling to 0.5 mV (us) | at most 20 | 12.6 | 12.6 | 12.5 |
-| supply current (uA) | at most 500 at tt | 482.5 | | |
-| **power-down current (nA)** | at most 200 at fast_hot | | | **721** |
+| supply current (uA) | at most 500 at tt | 484.8 | | |
+| power-down current (nA) | at most 200 at fast_hot | | | 68.1 |
 | loop L1 to C1 gain margin (dB) | at least 6 | 8.8 | 9.2 | 8.4 |
 | loop C1 to L2 gain margin (dB) | at least 6 | 7.5 | 7.4 | 7.6 |
 | loop L2 to C2 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.1 |
-| servo phase margin (deg) | at least 45 | 62.3 | 52.5 | 68.4 |
-| bias start-up (us) | at most 5 | 3.37 | 4.13 | 3.19 |
+| servo phase margin (deg) | at least 45 | 69.2 | 53.3 | 68.6 |
+| bias start-up (us) | at most 5 | 3.42 | 4.22 | 3.22 |
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
-| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 499.5 | 419.5 | 599.4 |
-| passband gain, clock at 40/60 (dB), project row | -1 to 1 | -0.05 | 0.02 | -0.13 |
+| passband gain at 10 kHz, 8 mismatch samples (dB), project row | -1 to 1 | -0.67 to 0.42 | | |
+| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 499.2 | 419.1 | 600.1 |
+| passband gain, clock at 40/60 (dB), project row | -1 to 1 | -0.06 | 0.00 | -0.10 |
 | ready high with out off its band, clock stopped 10 us (us), project row | at most 0 | 0 | 0 | 0 |
 | recovery after the clock stop (us), project row | at most 20 | 0 | 0 | 0 |
-| clock spur below the 50 kHz fundamental (dB), project row | at least 60 | 76.4 | 79.5 | 74.8 |
-| **ready after a valid output, vdd ramping (us), project row** | at least 0 | 2.9 | 2.9 | **-6.2** |
-| **bias_ok peak over vddl, project row** | at most 1.05 | **1.063** | **1.060** | 1.049 |
+| clock spur below the 50 kHz fundamental (dB), project row | at least 60 | 77.0 | 80.1 | 75.3 |
+| **ready after a valid output, vdd ramping (us), project row** | at least 0 | 2.9 | **no figure** | **no figure** |
+| bias_ok peak over vddl, project row | at most 1.05 | 1.008 | 1.022 | 1.003 |
 | power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.0 |
-| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 242.6 | | |
+| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 244.8 | | |
 
-The vdd-ramp bench at slow_cold ran past signoff's 30 minute time-out in the run of 7def869;
-the configuration now doubles every time-out (patience = 2), and the run of b7025d2 measured
-it.
+The vdd-ramp row gave no figure at two corners. At fast_hot the servo winds up during the
+100 us ramp and the output rings after the release, so it has not settled when the record
+ends. At slow_cold ngspice stopped with "timestep too small" at 68.7 us. The design notes
+give the causes.
+
+At the crossings of the specification's ranges (design runs outside CI) two rows are missed:
+THD is -37.7 dB with fast transistors, slow passives and -40 C, and the bias start-up takes
+11.1 us with slow transistors, fast passives and 125 C. Both are on the pending list.
 
 Not yet built: the real-number model, the sequencer's routed flow, the drawn L1 equivalent,
 the planted faults, the cutoff trim, the high-pass output and the servo's lock detector. The
@@ -96,10 +100,10 @@ last line is SIGNOFF PASS. SIGNOFF OPEN means that every failure stands on the p
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells: the servo's five drawn xschem sheets (bias_core, servo_replica, servo_clock, servo_integrator, servo_lock), and four cells with a description (.cell) that tools/cellgen.py types out to a sheet |
+| cells/ | leaf cells: six drawn xschem sheets (the servo's bias_core, servo_replica, servo_clock, servo_integrator and servo_lock, and the clock gate), and four cells with a description (.cell) that tools/cellgen.py types out to a sheet |
 | spice/ | wave blocks, wave equivalents, the bias cell that joins the servo's sheets, and the top level, hand-written SPICE |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice benches, one per figure group, post.py for waveform figures, design.toml for the block benches run outside CI, and tail_load.inc, typed out by tools/tail_load.py |
+| benches/ | ngspice benches, one per figure group, post.py for waveform figures, design.toml for the block benches run outside CI, crossings.toml for the crossings of the specification's ranges, and tail_load.inc, typed out by tools/tail_load.py |
 | tests/ | unit tests of post.py, the sequencer testbench, test cases |
 | signoff/ | the configuration, the locked limits (copied unchanged) and the pending list |
 | doc/ | design notes and the design review table |
