@@ -166,9 +166,10 @@ that covers it. Where the covering run has not been made yet, the entry says so.
      - minor
      - Records end once their figure is measured, and the four benches with the sequencer
        and no few-ns figure set xtrtol=7 (ngspice forces trtol to 1 when XSPICE devices are
-       present). The slowest bench is wake_ramp, 1433 s at tt (design run of 98d09f4), and the
-       whole CI is estimated at about 270 core-minutes against 240.
-     - CI wall time of the final run, in the design notes; on the pending list.
+       present). The slowest bench is wake_ramp, 1315 s at fast_hot and 1313 s at tt, and it
+       starts about 17 minutes in, because signoff starts benches in the order of their rows.
+       The whole CI took 2373 s, its benches 241 core-minutes (full run of e48295e).
+     - CI wall time of the full run of e48295e, in the design notes; on the pending list.
 
 Review of the packet servo
 --------------------------
