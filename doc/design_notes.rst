@@ -585,8 +585,10 @@ at 79% of their locked 6.89 uA, and each update of the servo (one every two cloc
 takes out only about a quarter of the error, because the tail line driver's 20 kOhm sets a
 fixed current step per volt on vh while the locked current is 1.8 times that at tt (transient
 copy of the startup bench with vh and the tail current printed every 0.5 us). The supply-ramp
-case took 5.40 us there and 5.19 us at ff, wcs, -40 C. Both stand on the pending list with
-their figures.
+case took 5.40 us there and 5.19 us at ff, wcs, -40 C. On the final circuits of this round
+(design runs of 08a2352, after the distortion and resistor-width changes) the same cases took
+13.06 us, 7.18 us and 5.14 us, with the locked tail at 7.66 uA at ss, bcs, 125 C. They stand
+on the pending list with those figures.
 
 The third harmonic of one stage is largest at ff, wcs, -40 C (0.113% at z, against 0.078% at
 slow_cold), because fast, cold transistors and high resistors reach g = 1 on the least

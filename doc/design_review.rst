@@ -269,11 +269,12 @@ crossings of the specification's ranges, found these cases.
        track the passives; the supply row at tt leaves about 15 uA.
      - thd bench in the crossings configuration (design run of 7fb687b); on the pending
        list.
-   * - At slow transistors, fast passives and 125 C (3.0 V) the bias start-up takes 11.13 us
+   * - At slow transistors, fast passives and 125 C (3.0 V) the bias start-up takes 13.06 us
        from the release: the integrator's reset level puts the tails at 79% of their locked
        current, and each update takes out a quarter of the error.
      - moderate
      - None yet. The reset level and the update size would have to follow the locked
        current.
-     - startup bench in the crossings configuration (design runs of 2b50a35); on the
-       pending list, with the 5.19 and 5.40 us supply-ramp cases.
+     - startup bench in the crossings configuration: 11.13 us on the circuits of 2b50a35,
+       13.06 us on those of 08a2352, with supply-ramp cases of 5.14 to 7.18 us; on the
+       pending list.

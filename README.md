@@ -72,7 +72,7 @@ give the causes.
 
 At the crossings of the specification's ranges (design runs outside CI) two rows are missed:
 THD is -37.7 dB with fast transistors, slow passives and -40 C, and the bias start-up takes
-11.1 us with slow transistors, fast passives and 125 C. Both are on the pending list.
+13.1 us with slow transistors, fast passives and 125 C. Both are on the pending list.
 
 Not yet built: the real-number model, the sequencer's routed flow, the drawn L1 equivalent,
 the planted faults, the cutoff trim, the high-pass output and the servo's lock detector. The
