@@ -270,8 +270,9 @@ crossings of the specification's ranges, found these cases.
      - thd bench in the crossings configuration (design run of 7fb687b); on the pending
        list.
    * - At slow transistors, fast passives and 125 C (3.0 V) the bias start-up takes 13.06 us
-       from the release: the integrator's reset level puts the tails at 79% of their locked
-       current, and each update takes out a quarter of the error.
+       from the release: the integrator's reset level puts the tails well below their locked
+       current (79% on the circuits of 2b50a35), and each update takes out a quarter of the
+       error.
      - moderate
      - None yet. The reset level and the update size would have to follow the locked
        current.
