@@ -307,8 +307,19 @@ so the wound-up tails now take the filter's loops close to their limit: the loop
 7.4 to 7.6 dB allow about 2.4 times the loop gain, and tails 35% or more above their locked
 current raise every stage's g. At slow_cold ngspice stopped with "timestep too small" at
 68.7 us, during the ramp, with the shorter record and xtrtol=7 that passed on the earlier
-circuits (design run of 98d09f4). Both are failures of this round, recorded here, and the
-anti-windup above is still the fix we expect.
+circuits (design run of 98d09f4). Both are failures of this round, recorded here.
+
+A copy of the gmr bench with the 100 us ramp at fast_hot (cgm_bias alone, circuits of
+cf0463c, levels printed every 5 us) shows where the wind-up comes from. bias_ok stays low
+through the whole ramp, because the supply ramp detector holds it, and rises only at about
+101 us. The servo's enable (ens) rose at about 28 us, with vdd near 1.0 V, and stayed high,
+while the tails climbed to 16 uA at 85 us against 5.46 uA locked. The enable timer in
+servo_lock charges from the current comparator's own output (okb) and not from bias_ok, so the
+ramp detector, which only enters the NOR that drives bias_ok, never holds the integrator in
+reset. The fix we expect is to start the enable timer from bias_ok itself, so that the
+integrator stays at its reset level until the ramp ends. It was not built or run in this
+round; the startup bench's 10 us ramp at slow_cold (4.22 us against 5 us now) is the case it
+must not break.
 
 Under eight mismatch samples at tt the packet servo's replica gain spreads from 0.99648 to
 1.0009, 0.16% one sigma, against 0.36% for the first cut and the 0.2% aimed at (gmr bench,
