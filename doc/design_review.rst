@@ -255,13 +255,15 @@ crossings of the specification's ranges, found these cases.
        at fast_hot against 200 nA, 670 nA of it in that shifter.
      - serious
      - A NAND on vddl (clock_gate) gates clk with bias_en ahead of the shifter.
-     - row powerdown_current (wake bench at fast_hot); row powerdown_no_vddl.
+     - row powerdown_current: 68.1 nA at fast_hot; row powerdown_no_vddl: 21.0 nA (full run
+       of e48295e).
    * - THD at slow_cold was -39.35 dB, because the third harmonics of the full-wave stages
        add in phase.
      - serious
      - The r0 VDTA of wave_l1, which drives nothing yet, is powered down, and its current
        goes into 10.6 kOhm degeneration (16.2 uA a stage at tt).
-     - row thd at every corner.
+     - row thd at every corner: -44.16, -41.33 and -48.78 dB at tt, slow_cold and fast_hot,
+       with 484.8 uA of supply at tt (full run of e48295e).
    * - At the crossing of fast transistors, slow passives and -40 C (3.6 V) a stage reaches
        g = 1 on 9.9 uA, and THD is -37.70 dB.
      - serious
