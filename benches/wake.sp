@@ -12,7 +12,8 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 .control
 set num_threads=1
 * This bench keeps the trtol of 1 that the sequencer's XSPICE devices force, because at 7 the
-* few-ns bias_ok peak read 0.0003 of vddl low at fast_hot, a fifth of its margin.
+* few-ns bias_ok peak read 0.0003 of vddl low at fast_hot, a fifth of the margin it had before
+* the down-shifter was mended.
 save v(out) i(Vdd) v(bias_ok) v(vddl) v(en) v(ready)
 tran 10n 59u
 wrdata wake.txt v(out)

@@ -23,7 +23,8 @@ set num_threads=1
 * default of 7, as in the benches without them, which runs the transient 1.4 times faster.
 set xtrtol=7
 save v(out) v(vmid) v(ready) v(vddl)
-* Ready rises by 125 us at every corner, and the output has settled 10 us later.
+* Ready rose by 125 us at every corner on the circuits of 98d09f4, and the record ends 10 us
+* after that.
 tran 20n 135u
 * The input is referred to vmid, which rides on the ramp, so the output is judged against it.
 let vo = v(out) - v(vmid)
