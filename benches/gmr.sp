@@ -28,7 +28,7 @@ cpd pd 0 20f
 cck ck 0 20f
 cok ok 0 10f
 
-* the filter's 104 tail units, drains near the pairs' common source
+* the filter's tail units, drains near the pairs' common source
 vtd tds 0 {vdd/2-0.75}
 vtm tds td 0
 xload td nb 0 tail_load
@@ -51,7 +51,7 @@ tran 2n 40u 0 5n
 let tend = 40e-6
 
 * currents: tail unit, bias cell while running, bias cell in power-down
-let itail = i(vtm)/104
+let itail = i(vtm)/tail_units
 let idd = -i(vdd)
 meas tran i_tail avg itail from=36u to=38u
 meas tran i_tail_max max itail from=36u to=38u

@@ -45,8 +45,8 @@ save i(vtma) i(vtmb) v(vddb)
 tran 2n 25u 0 5n
 
 * final tail currents, then the last exit from the 5% band around them
-let ia = i(vtma)/104
-let ib = i(vtmb)/104
+let ia = i(vtma)/tail_units
+let ib = i(vtmb)/tail_units
 meas tran ia_fin avg ia from=24u to=25u
 meas tran ib_fin avg ib from=24u to=25u
 let ea = abs(ia/ia_fin - 1)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out benches/tail_load.inc: the filter's tail units as one load on nb."""
+"""Types out benches/tail_load.inc: the filter's tail units as one load on nb, and their count."""
 import sys
 
 # 14 VDTAs of 8 units, less wave_l1's reflected-wave VDTA, whose tails sit on vss
@@ -13,4 +13,5 @@ lines = [
 ]
 lines += [f"xt{k} d nb vss vss sg13_hv_nmos w=1.08u l=4u ng=1" for k in range(1, UNITS + 1)]
 lines.append(".ends tail_load")
+lines.append(f".csparam tail_units = {UNITS}")
 sys.stdout.write("\n".join(lines) + "\n")
