@@ -32,19 +32,19 @@ proc v1 {x y {pad 0.3}} { via via1 metal1 metal2 $x $y $pad }
 proc v2 {x y {pad 0.3}} { via via2 metal2 metal3 $x $y $pad }
 proc v3 {x y {pad 0.3}} { via via3 metal3 metal4 $x $y $pad }
 proc v23 {x y} { v2 $x $y 0.4; v3 $x $y 0.4 }
+proc v4 {x y {pad 0.3}} { via via4 metal4 metal5 $x $y $pad }
 
 # kit devices: each size is generated once, in a scratch cell, and placed by its centre
 proc device {name gencell params orient x y} {
     global devices
     set key "$gencell $params"
     if {![info exists devices($key)]} {
-        set here [cellname list self]
         load scratch_devices
         box 0 0 0 0
         set tmp tmp[array size devices]
         magic::gencell sg13g2::$gencell $tmp {*}$params
         set devices($key) [instance list celldef $tmp]
-        load $here
+        load $::editing
     }
     box 0 0 0 0
     getcell $devices($key) $orient child 0 0 parent [um $x] [um $y]
@@ -72,6 +72,7 @@ proc nring {x1 y1 x2 y2} {
 
 proc pin {name layer x1 y1 x2 y2 index} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
     label $name FreeSans 0.3 0 0 0 c $layer
     port make $index
 }
@@ -80,7 +81,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
 # The ports leave on M4 at the bottom edge, vdd on the M3 rail across the top, and vss on
 # the substrate ring, so the four copies abut side by side.
 proc vdta_cell {} {
-    cellname create vdta_l1
+    set ::editing vdta_l1
     load vdta_l1
 
     set pair {sg13_hv_nmos {w 8 l 1 nf 1 m 1 guard 0}}
@@ -253,7 +254,161 @@ proc vdta_cell {} {
     m4 $drop(pd) 0.15 $track(pd)
     m4 $drop(vmid) 0.15 $track(g2)
     m4 $drop(x) 0.15 $track(x)
-    save vdta_l1
+}
+
+
+# MIM capacitor: Metal5 bottom plate 0.6 um beyond the MIM, TopMetal1 top plate, and a
+# TopMetal1 tab up to a TopVia1 landing at (tab, ytab). The kit's generator stops at 30 um
+# a side, so the plates are painted here.
+proc mim {x1 y1 side tab ytab} {
+    set x2 [expr {$x1 + $side}]
+    set y2 [expr {$y1 + $side}]
+    rect metal5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    rect mimcap $x1 $y1 $x2 $y2
+    rect mimcc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal6 [expr {$tab - 1.0}] [expr {$y2 - 2.0}] [expr {$tab + 1.0}] [expr {$ytab + 1.0}]
+    rect metal5 [expr {$tab - 1.0}] [expr {$ytab - 1.0}] [expr {$tab + 1.0}] [expr {$ytab + 1.0}]
+    rect via5 [expr {$tab - 0.5}] [expr {$ytab - 0.5}] [expr {$tab + 0.5}] [expr {$ytab + 0.5}]
+    v4 $tab $ytab
+}
+
+# wave equivalent
+proc wave_l1_cell {} {
+    set ::editing wave_l1
+    load wave_l1
+
+    set half {rppd {w 1 l 38.33 m 1 nx 1 bar 0 guard 0}}
+    set pitch 49.2
+    set yv 90.0
+    set yr 57.0
+
+    # VDTAs: integrator, summing inverter, summing subtraction, reflected wave
+    set names {lis inv sub refl}
+    foreach name $names k {0 1 2 3} {
+        box 0 0 0 0
+        getcell vdta_l1 child 0 0 parent [um [expr {$k * $pitch}]] [um $yv]
+        identify x$name
+        set x0($name) [expr {$k * $pitch}]
+    }
+    foreach {port dx} {p 3.9 n 4.6 nb 5.3 z 24.6 pd 43.9 vmid 44.6 x 45.3} {
+        foreach name $names { set at($name.$port) [expr {$x0($name) + $dx}] }
+    }
+
+    # channel tracks under the VDTAs, ports first
+    set nets {vmid nb pd a b bs x1 bi fwd refl z_lis z_inv z_sub z_refl}
+    foreach net $nets k [lsearch -all $nets *] { set track($net) [expr {$yv - 1.0 - 0.8 * $k}] }
+
+    # port resistors: two 10 kOhm halves each, common centroid A..H H..A between dummies,
+    # node ends at the top of the first half, vmid at the top of the second
+    set order {z_lis x1 z_inv bi z_sub fwd z_refl refl}
+    set xr 8.0
+    set top [expr {$yr + 19.405}]
+    set bottom [expr {$yr - 19.405}]
+    for {set k 0} {$k < 18} {incr k} {
+        set x [expr {$xr + 2.0 * $k}]
+        device R$k {*}$half 0 $x $yr
+        if {$k == 0 || $k == 17} {
+            set ring [expr {$k == 0 ? 6.0 : 44.0}]
+            foreach y [list $top $bottom] {
+                rect metal1 [expr {min($x, $ring)}] [expr {$y - 0.15}] [expr {max($x, $ring)}] [expr {$y + 0.15}]
+            }
+            continue
+        }
+        set pair [expr {$k <= 8 ? $k : 17 - $k}]
+        set node [lindex $order [expr {$pair - 1}]]
+        set mid [expr {$bottom - 1.5 - 0.8 * ($pair - 1)}]
+        v23 $x $bottom
+        m4 $x $bottom $mid
+        v3 $x $mid
+        if {$k <= 8} {
+            m3 $mid $x [expr {$xr + 2.0 * (17 - $k)}]
+            v23 $x $top
+            m4 $x $top $track($node)
+            v3 $x $track($node)
+            set at(r.$node) $x
+        } else {
+            v2 $x $top
+        }
+    }
+    m3 $top [expr {$xr + 18.0}] [expr {$xr + 32.0}]
+    v3 [expr {$xr + 32.0}] $top
+    m4 [expr {$xr + 32.0}] $top $track(vmid)
+    v3 [expr {$xr + 32.0}] $track(vmid)
+
+    # substrate ring of the resistor array, strapped to the VDTAs' ring
+    ptap 5.85 28.85 44.15 29.15
+    ptap 5.85 77.45 44.15 77.75
+    ptap 5.85 28.85 6.15 77.75
+    ptap 43.85 28.85 44.15 77.75
+    rect metal1 6.85 77.45 7.15 [expr {$yv + 0.55}]
+
+    # Cd and the dominant-pole MIM, top plates on x1 and bi, bottom plates on vmid
+    mim 48.0 8.0 62.34 60.0 76.0
+    rect metal5 110.9 60.0 113.0 62.0
+    v4 112.0 61.0
+    m4 112.0 61.0 $track(vmid)
+    v3 112.0 $track(vmid)
+    m4 60.0 76.0 $track(x1)
+    v3 60.0 $track(x1)
+    mim 118.0 50.0 20.0 128.0 76.0
+    rect metal5 138.5 60.0 140.5 62.0
+    v4 139.5 61.0
+    m4 139.5 61.0 $track(vmid)
+    v3 139.5 $track(vmid)
+    m4 128.0 76.0 $track(bi)
+    v3 128.0 $track(bi)
+
+    # VDTA ports down to their tracks
+    set wiring {
+        lis.p a lis.n b lis.nb nb lis.z z_lis lis.pd pd lis.vmid vmid lis.x x1
+        inv.p vmid inv.n bs inv.nb nb inv.z z_inv inv.pd pd inv.vmid vmid inv.x bi
+        sub.p x1 sub.n bi sub.nb nb sub.z z_sub sub.pd pd sub.vmid vmid sub.x fwd
+        refl.p a refl.n x1 refl.z z_refl refl.vmid vmid refl.x refl
+    }
+    foreach {pin net} $wiring {
+        m4 $at($pin) $yv $track($net)
+        v3 $at($pin) $track($net)
+        lappend reach($net) $at($pin)
+    }
+    foreach net {x1 bi fwd refl z_lis z_inv z_sub z_refl} { lappend reach($net) $at(r.$net) }
+    lappend reach(vmid) [expr {$xr + 32.0}] 112.0 139.5
+    lappend reach(x1) 60.0
+    lappend reach(bi) 128.0
+    foreach net {vmid nb pd a b bs fwd refl} { lappend reach($net) 0.15 }
+    foreach net $nets {
+        set xs [lsort -real $reach($net)]
+        m3 $track($net) [lindex $xs 0] [lindex $xs end]
+    }
+
+    # The reflected-wave VDTA stays powered down: tails on vss, parks closed from vdd.
+    set x $at(refl.nb)
+    v1 $x [expr {$yv + 0.4}] 0.4
+    v2 $x [expr {$yv + 0.4}] 0.4
+    v3 $x [expr {$yv + 0.4}] 0.4
+    set x $at(refl.pd)
+    set edge [expr {$x0(refl) + 50.9}]
+    set y [expr {$yv - 0.4}]
+    m4 $x $y $yv
+    v3 $x $y 0.4
+    v2 $x $y 0.4
+    rect metal2 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+    v23 $edge $y
+    m4 $edge $y [expr {$yv + 36.1}]
+    rect metal3 [expr {$x0(refl) + 49.0}] [expr {$yv + 35.8}] [expr {$edge + 0.15}] [expr {$yv + 36.4}]
+    v3 $edge [expr {$yv + 36.1}]
+
+    # ports, on metal in this cell
+    set index 1
+    pin vdd metal3 1.0 [expr {$yv + 35.8}] 2.0 [expr {$yv + 36.4}] $index
+    pin vss metal1 10.0 [expr {$yv + 0.25}] 11.0 [expr {$yv + 0.55}] [incr index]
+    foreach net {vmid nb pd a b bs} {
+        pin $net metal3 0.0 [expr {$track($net) - 0.15}] 0.3 [expr {$track($net) + 0.15}] [incr index]
+    }
+    pin fwd metal3 0.0 [expr {$track(fwd) - 0.15}] 0.3 [expr {$track(fwd) + 0.15}] [incr index]
+    pin refl metal3 0.0 [expr {$track(refl) - 0.15}] 0.3 [expr {$track(refl) + 0.15}] [incr index]
 }
 
 vdta_cell
+wave_l1_cell
+gds write $out/wave_l1.gds
+quit -noprompt
