@@ -181,8 +181,8 @@ proc vdta_cell {} {
     # degeneration, interdigitated R1 R3 R2 R4 between dummies
     foreach {name y left right} {D0 9.0 vss vss R1 11.0 sa1 t1 R3 13.0 sa2 t2 R2 15.0 sb1 t1 R4 17.0 sb2 t2 D1 19.0 vss vss} {
         device $name {*}$degen 90 $xc $y
-        set xl [expr {$xc - 20.535}]
-        set xr [expr {$xc + 20.535}]
+        set xl [expr {$xc - 40.59 / 2 - 0.24}]
+        set xr [expr {$xc + 40.59 / 2 + 0.24}]
         if {$left eq "vss"} {
             rect metal1 0.4 [expr {$y - 0.15}] $xl [expr {$y + 0.15}]
             rect metal1 $xr [expr {$y - 0.15}] 49.6 [expr {$y + 0.15}]
@@ -277,7 +277,9 @@ proc wave_l1_cell {} {
     set ::editing wave_l1
     load wave_l1
 
-    set half {rppd {w 1 l 38.33 m 1 nx 1 bar 0 guard 0}}
+    # Each half is 0.14 um short of 38.33 um because the split adds two 35 Ohm heads.
+    set lhalf 38.19
+    set half [list rppd [list w 1 l $lhalf m 1 nx 1 bar 0 guard 0]]
     set pitch 49.2
     set yv 90.0
     set yr 57.0
@@ -302,8 +304,8 @@ proc wave_l1_cell {} {
     # node ends at the top of the first half, vmid at the top of the second
     set order {z_lis x1 z_inv bi z_sub fwd z_refl refl}
     set xr 8.0
-    set top [expr {$yr + 19.405}]
-    set bottom [expr {$yr - 19.405}]
+    set top [expr {$yr + $lhalf / 2 + 0.24}]
+    set bottom [expr {$yr - $lhalf / 2 - 0.24}]
     for {set k 0} {$k < 18} {incr k} {
         set x [expr {$xr + 2.0 * $k}]
         device R$k {*}$half 0 $x $yr
