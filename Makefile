@@ -39,7 +39,7 @@ clean:
 # The test command: the project's own tests, then signoff on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all
+test: all layout-rules
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -1,6 +1,4 @@
-# The project's own measurement of two kit rules (LU.b and the wide-line spacing) on the drawn
-# L1 equivalent, by tools/layout_rules.py; it exits non-zero on a violation or a GDS that it
-# cannot measure. build/gds/wave_l1.gds is made by the layout rules (mk/layout.mk).
+# The project's own measurement of LU.b and the wide-line spacing on the drawn L1
 
 .PHONY: layout-rules
 

@@ -1,25 +1,10 @@
 #!/usr/bin/env python3
-"""The project's own measurement of two kit rules on a drawn GDS.
+"""LU.b and the wide-line spacing, measured on a drawn GDS.
 
-    layout_rules.py GDS [TOPCELL]
-
-LU.b: every part of N+ active outside a well lies within 20 um of a substrate tie.
-Wide-line spacing (the kit's M1.e, M1.f, Mn.e, Mn.f, TM2.bR): the space beside a line
-wider than W, where the facing edges run parallel over more than L, is at least S.
-
-Layer numbers are the kit's (libs.tech/klayout/tech/sg13g2.lyp), and the derivations follow
-its DRC deck (tech/drc/ihp-sg13g2.drc and rule_decks/): pwell = extent - PWell.block - NWell
-- the DigiSub outline; N+ active = Activ - (pSD + nSD.block), kept inside pwell; substrate tie
-= Activ & pSD inside pwell; the wide part of a line is what survives sizing down by W/2 and
-back up (on TopMetal2 without IND). The measurement is this script's own: distances are
-Euclidean, a tie's 20 um zone is its Minkowski sum with an inscribed 256-gon (at most
-1.5 nm short at 20 um, so the error is on the safe side), and the run is the length over
-which the two facing edges overlap when projected on each other. Unlike the kit's deck,
-which flags an N+ polygon only when no part of it comes within 20 um of a tie, every part
-of the N+ area is measured.
-
-Prints one line per rule with the number of violations (merged marker areas) and the worst
-figure. Exit 0 if both rules hold, 1 if one fails, 2 if the GDS cannot be measured.
+The layers are derived as the kit's deck derives them, but every part of the N+ area is
+measured (the deck passes an N+ polygon if any part of it is near a tie), and facing edges
+are compared one by one, because the deck's region check misses two wide lines facing each
+other. Exit 1 on a violation, 2 on a GDS that can't be measured.
 """
 import math
 import sys
