@@ -103,7 +103,7 @@ last line is SIGNOFF PASS. SIGNOFF OPEN means that every failure stands on the p
 | cells/ | leaf cells: six drawn xschem sheets (the servo's bias_core, servo_replica, servo_clock, servo_integrator and servo_lock, and the clock gate), and four cells with a description (.cell) that tools/cellgen.py types out to a sheet |
 | spice/ | wave blocks, wave equivalents, the bias cell that joins the servo's sheets, and the top level, hand-written SPICE |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice benches, one per figure group, post.py for waveform figures, design.toml for the block benches run outside CI, crossings.toml for the crossings of the specification's ranges, and tail_load.inc, typed out by tools/tail_load.py |
+| benches/ | ngspice benches, one per figure group, post.py for waveform figures, design.toml for the block benches run outside CI, crossings.toml for the crossings of the specification's ranges, and tail_load.inc and tail_load_l1.inc, typed out by tools/tail_load.py |
 | tests/ | unit tests of post.py, the sequencer testbench, test cases |
 | signoff/ | the configuration, the locked limits (copied unchanged) and the pending list |
 | doc/ | design notes and the design review table |
