@@ -14,7 +14,7 @@ NETLISTS := $(SHEETS:%=build/xschem/%.spice)
 all: netlists schematics
 
 # Schematics typed out from the cell descriptions, compared with the committed ones by signoff;
-# the servo's sheets are drawn and have no description
+# the VDTA's, the servo's and the clock gate's sheets are drawn and have no description
 schematics: $(SCHEMATICS)
 
 build/sch/%.sch: cells/%.cell tools/cellgen.py

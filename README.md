@@ -100,7 +100,7 @@ last line is SIGNOFF PASS. SIGNOFF OPEN means that every failure stands on the p
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells: six drawn xschem sheets (the servo's bias_core, servo_replica, servo_clock, servo_integrator and servo_lock, and the clock gate), and four cells with a description (.cell) that tools/cellgen.py types out to a sheet |
+| cells/ | leaf cells: seven drawn xschem sheets (the VDTA, the servo's bias_core, servo_replica, servo_clock, servo_integrator and servo_lock, and the clock gate), and three cells with a description (.cell) that tools/cellgen.py types out to a sheet |
 | spice/ | wave blocks, wave equivalents, the bias cell that joins the servo's sheets, and the top level, hand-written SPICE |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | benches/ | ngspice benches, one per figure group, post.py for waveform figures, design.toml for the block benches run outside CI, crossings.toml for the crossings of the specification's ranges, and tail_load.inc, typed out by tools/tail_load.py |
