@@ -8,7 +8,7 @@ import klayout.lay as klay
 HIDDEN = {(14, 0), (7, 0), (111, 0), (28, 0), (44, 0), (52, 0), (1, 0)}
 
 
-def main(gds, png, width=1600):
+def main(gds, png, width=1000):
     view = klay.LayoutView()
     view.load_layout(gds, True)
     props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
