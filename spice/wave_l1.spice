@@ -1,6 +1,5 @@
-* Wave equivalent of the series inductor L1, written as the netlist of the drawn cell: four
-* VDTAs, their eight port resistors and two MIMs. The layout carries its own wire loads, so
-* none are estimated here; the other equivalents still build on wave_lis and wave_sum.
+* Wave equivalent of the series inductor L1, the netlist of the drawn cell
+* No wire loads here: the cell is simulated from its extracted layout.
 .subckt wave_l1 vdd vss vmid nb pd a b bs fwd refl
 
 * lossy integrator (LIS), tau = L1/(2R): x1 = (a - b)/(1 + s R Cd)
