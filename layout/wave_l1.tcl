@@ -345,20 +345,18 @@ proc wave_l1_cell {} {
     rect metal1 6.85 77.45 7.15 [expr {$yv + 0.55}]
 
     # Cd and the dominant-pole MIM, top plates on x1 and bi, bottom plates on vmid
-    mim 48.0 8.0 62.34 60.0 76.0
-    rect metal5 110.9 60.0 113.0 62.0
-    v4 112.0 61.0
-    m4 112.0 61.0 $track(vmid)
-    v3 112.0 $track(vmid)
-    m4 60.0 76.0 $track(x1)
-    v3 60.0 $track(x1)
-    mim 118.0 50.0 20.0 128.0 76.0
-    rect metal5 138.5 60.0 140.5 62.0
-    v4 139.5 61.0
-    m4 139.5 61.0 $track(vmid)
-    v3 139.5 $track(vmid)
-    m4 128.0 76.0 $track(bi)
-    v3 128.0 $track(bi)
+    foreach {x y side tab landing net} {48.0 8.0 62.34 60.0 76.0 x1 118.0 50.0 20.0 128.0 76.0 bi} {
+        mim $x $y $side $tab $landing
+        m4 $tab $landing $track($net)
+        v3 $tab $track($net)
+        set plate [expr {$x + $side + 1.6}]
+        rect metal5 [expr {$plate - 1.1}] 60.0 [expr {$plate + 1.0}] 62.0
+        v4 $plate 61.0
+        m4 $plate 61.0 $track(vmid)
+        v3 $plate $track(vmid)
+        lappend reach(vmid) $plate
+        lappend reach($net) $tab
+    }
 
     # VDTA ports down to their tracks
     set wiring {
@@ -373,9 +371,7 @@ proc wave_l1_cell {} {
         lappend reach($net) $at($pin)
     }
     foreach net {x1 bi fwd refl z_lis z_inv z_sub z_refl} { lappend reach($net) $at(r.$net) }
-    lappend reach(vmid) [expr {$xr + 32.0}] 112.0 139.5
-    lappend reach(x1) 60.0
-    lappend reach(bi) 128.0
+    lappend reach(vmid) [expr {$xr + 32.0}]
     foreach net {vmid nb pd a b bs fwd refl} { lappend reach($net) 0.15 }
     foreach net $nets {
         set xs [lsort -real $reach($net)]
