@@ -605,3 +605,56 @@ The third harmonic of one stage is largest at ff, wcs, -40 C (0.113% at z, again
 slow_cold), because fast, cold transistors and high resistors reach g = 1 on the least
 current (9.86 uA a stage). The thd bench is not the block's shortest bench, so the whole
 filter's distortion at that crossing is given with the thd run below.
+
+Drawn L1 equivalent
+-------------------
+
+layout/wave_l1.tcl draws the L1 equivalent in Magic from the kit's device generators and
+paints every wire by its own coordinates. One VDTA cell is drawn and placed four times side
+by side, so their substrate rings and vdd rails abut. In the cell the two input pairs sit in
+the middle row, each as eight 8 um fingers in the order ABBAABBA, all turned the same way.
+The PMOS loads sit above them in an n-well ring. The four degeneration resistors lie below as
+horizontal bars in the order R1 R3 R2 R4, between two dummies, and the eight tail units
+under them in the order t1 t2 t2 t1 t1 t2 t2 t1. Wires run on M3 across the cell and on M4
+along it, and every port leaves on M4 at the bottom edge into a channel of M3 tracks. The
+eight port resistors are split into 10 kOhm halves and lie in one row, A to H and back from
+H to A, between dummies, so every resistor's centroid is the row's centre. The two MIMs are
+painted, because the kit's generator stops at 30 um a side. The block covers 24,163 um2.
+
+.. figure:: wave_l1_layout.png
+
+   The L1 equivalent: four VDTAs at the top, the port-resistor row, Cd and the
+   dominant-pole MIM below (make doc/wave_l1_layout.png, from the GDS of 03663e2).
+
+Splitting a port resistor adds two of the rppd model's 35 Ohm heads, which would run the
+four L1 stages at g = 1.0035. Each half is therefore 38.19 um instead of 38.33 um. From the
+model's sheet and head coefficients the pair is within 0.01% of the whole resistor at 27 C
+and within 0.04% at -40 and 125 C.
+
+The drawing failed in these ways before it was clean:
+
+- signoff's LVS found no resistor, because Magic writes the rppd body on PolyRes without the
+  EXTBlock marker. layout/extblock.py adds EXTBlock around each body's poly and PolyRes,
+  0.18 um beyond, after Magic writes the GDS.
+- The park switches' unused bottom gate contacts left M2 islands under the 0.144 um2 area
+  rule (M2.d). Each carries an M2 stub now.
+- The thick-oxide marker around the n-well ring's 0.3 um taps came out narrower than
+  0.86 um (TGO.f), and the n-well enclosed the taps by only 0.53 um (NW.e1). The ring's
+  taps are now 0.4 um wide, and the n-well reaches 0.95 um past the taps' centre line.
+- The first run of the top level drew the whole macro into the VDTA cell. The device
+  procedure went back to the cell named by ``cellname list self``, which is the selected
+  instance's cell once getcell has placed one. The script now keeps its edit cell itself.
+
+The kit's KLayout deck, which signoff's drc runs, misses wide-line spacing errors where both
+facing lines are wide: two 0.62 um via stacks 0.20 um apart over 3.16 um passed it (design
+run of the kit's run_drc.py). tools/layout_rules.py measures LU.b and the wide-line spacing
+on facing edges, and runs on the drawn L1 in the test command. The planted fault
+landing_space moves Cd's TopVia1 landing to 0.22 um from the Metal5 bottom plate, and the
+script reports the 0.220 um space against 0.24 um.
+
+The VDTA sheet is drawn by hand now and carries no wire loads, because it is the netlist that
+LVS compares the layout with and the kit's wire load counts there as an ideal element. The
+cell's z, x and nb loads moved up into wave_sub (7, 9 and 2 fF) for the equivalents that
+stay schematic, and its 1 fF loads on eight inner nodes were dropped. On the schematic at tt
+that moved the cutoff from 499.10 to 499.36 kHz and the C1 to L2 loop margin from 7.50 to
+7.40 dB (ac and loops benches, design runs of f9a3101 and 1d588d4).

@@ -281,3 +281,51 @@ crossings of the specification's ranges, found these cases.
      - startup bench in the crossings configuration: 11.13 us on the circuits of 2b50a35,
        13.06 us on those of 08a2352, with supply-ramp cases of 5.14 to 7.18 us; on the
        pending list.
+
+Drawn L1 equivalent
+-------------------
+
+Drawing the L1 equivalent, extracting it and simulating it in the filter found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Magic writes an rppd body on PolyRes without the EXTBlock marker, so the kit's decks
+       and signoff's LVS see no resistor in its GDS.
+     - serious
+     - layout/extblock.py adds EXTBlock around each resistor's poly and PolyRes, 0.18 um
+       beyond, as make layout's last step.
+     - lvs of wave_l1: 98 devices and 10 ports match (signoff run of the wave_l1
+       configuration, and the full run of 03663e2).
+   * - The kit's KLayout deck, which signoff's drc runs, finds no wide-line spacing
+       violation where both facing lines are wide: two 0.62 um via stacks 0.20 um apart over
+       3.16 um passed it (design run of the kit's run_drc.py).
+     - moderate
+     - The project's rule script compares facing edges, and runs on the drawn L1 in the
+       test command. The blind spot stands on the pending list as a tool row.
+     - tests/test_layout_rules.py (29 cases), make layout-rules in CI, and the planted
+       fault landing_space, which the script catches.
+   * - Each port resistor is two 10 kOhm halves for the common centroid. The split adds two
+       of the rppd model's 35 Ohm heads, so the four L1 stages would run at g = 1.0035.
+     - minor
+     - Each half is 38.19 um instead of 38.33 um. The pair is within 0.01% of the whole
+       resistor at 27 C and within 0.04% at -40 and 125 C, from the model's sheet and head
+       coefficients.
+     - lvs of wave_l1 (total length within 0.4%), row l1_transmission and the filter's
+       rows on the extracted L1.
+   * - The L1 block alone read 1643.3 kHz at fast_hot on its schematic, above the 1633 kHz
+       of l1_transmission. Its Cd is 0.979 of the plan's on a side, so that the whole
+       filter's cutoff is centred with the loops' excess delay, and that puts the block
+       alone 4.2% above nominal at tt.
+     - moderate
+     - None on the schematic. The drawn x1 net adds its wire capacitance, and the extracted
+       block meets the row with 1% to spare. At slow transistors, fast passives and -40 C it
+       reads 1663.9 kHz, which stands on the pending list for the cutoff trim.
+     - row l1_transmission on the extracted layout: 1342.75, 1124.79 and 1617.43 kHz at
+       tt, slow_cold and fast_hot (signoff run of the wave_l1 configuration at f90d8e5);
+       l1_ac at the five crossings (design runs of f90d8e5).
