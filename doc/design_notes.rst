@@ -658,3 +658,101 @@ cell's z, x and nb loads moved up into wave_sub (7, 9 and 2 fF) for the equivale
 stay schematic, and its 1 fF loads on eight inner nodes were dropped. On the schematic at tt
 that moved the cutoff from 499.10 to 499.36 kHz and the C1 to L2 loop margin from 7.50 to
 7.40 dB (ac and loops benches, design runs of f9a3101 and 1d588d4).
+
+The block alone (l1_ac bench, the transmitted wave f1 over the incident wave with r1 at vmid
+and f1 loaded by a wave_c1) moved from its schematic to its extracted layout as follows. The
+schematic carried estimated wire loads of a few fF a node, and the drawn x1 net adds its
+channel track and Cd's tab, so the extracted pole sits 1.4% lower.
+
+.. list-table:: l1_transmission, 1045 to 1633 kHz (schematic: design runs of the l1_ac bench of 96ba4d8 on the netlists of 1d588d4; extracted: full run of 03663e2)
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - slow_cold
+     - fast_hot
+   * - schematic (kHz)
+     - 1361.7
+     - 1138.9
+     - 1643.3 (missed)
+   * - extracted (kHz)
+     - 1342.75
+     - 1124.79
+     - 1617.43
+
+At the crossings the extracted block reads 1663.9 kHz at ss, bcs, -40 C, 3.0 V, against
+1633 kHz, and 1616.8, 1125.2, 1093.1 and 1616.8 kHz at ss, bcs, 125 C; ff, wcs, -40 C; ff,
+wcs, 125 C; and ff, bcs, 125 C, 3.0 V (l1_ac in the crossings configuration, design runs of
+f90d8e5). Fast passives at -40 C put it 24% above tt, and it starts 2.7% above its nominal
+1307 kHz because its Cd, like C2's, is 0.979 of the plan's on a side to centre the whole
+filter. The miss stands on the pending list until the cutoff trim exists.
+
+The whole filter moved from the schematic with estimated wire loads to the extracted L1 as
+below. The cutoff fell by about 1.5 kHz and the L1 to C1 loop margin by 0.2 to 0.3 dB, from
+the drawn wiring on x1, bi and fwd and from the pairs' separate fingers, each with its own
+drain junction. The shape under mismatch reads 0.14 to 0.65 dB against 0.12 to 0.40 dB, but
+the samples are not the same draws, because the extracted netlist has other devices to draw
+for. The bias start-up bench simulates the bias cell alone and did not change.
+
+.. list-table:: Filter rows (schematic: full run of e48295e; extracted L1: full run of 03663e2)
+   :header-rows: 1
+
+   * - Row
+     - schematic, tt / slow_cold / fast_hot
+     - extracted L1, tt / slow_cold / fast_hot
+   * - cutoff (kHz)
+     - 499.1 / 419.2 / 599.9
+     - 497.6 / 418.1 / 598.0
+   * - stopband at 2 MHz (dB)
+     - 48.5 / 54.7 / 42.1
+     - 48.6 / 54.8 / 42.2
+   * - passband gain at 50 kHz (dB)
+     - -0.24 / -0.15 / -0.29
+     - -0.24 / -0.16 / -0.30
+   * - THD (dB)
+     - -44.16 / -41.33 / -48.78
+     - -44.16 / -41.34 / -48.76
+   * - PSRR at 100 kHz (dB)
+     - 35.6 / 36.2 / 33.6
+     - 35.6 / 36.2 / 33.6
+   * - settling (us)
+     - 12.6 / 12.6 / 12.5
+     - 12.56 / 12.58 / 12.53
+   * - supply current at tt (uA), power-down at fast_hot (nA)
+     - 484.8, 68.1
+     - 484.8, 68.3
+   * - loop margins L1-C1, C1-L2, L2-C2 at tt (dB)
+     - 8.8, 7.5, 8.5
+     - 8.55, 7.40, 8.55
+   * - loop margin L1-C1 at slow_cold and fast_hot (dB)
+     - 9.2 / 8.4
+     - 8.90 / 8.18
+   * - servo phase margin (deg)
+     - 69.2 / 53.3 / 68.6
+     - 69.1 / 53.1 / 68.2
+   * - shape, 8 samples at tt (dB)
+     - 0.12 to 0.40
+     - 0.14 to 0.65
+   * - gain at 10 kHz, 8 samples at tt (dB)
+     - -0.67 to 0.42
+     - -0.70 to 0.59
+   * - clock spur (dB)
+     - 77.0 / 80.1 / 75.3
+     - 77.1 / 80.2 / 75.4
+   * - ready after a valid output, vdd ramping (us)
+     - 2.9 / no figure / no figure
+     - 2.95 / 2.93 / no figure
+   * - noise at tt (uVrms, stretch)
+     - 244.8
+     - 244.75
+
+The vdd-ramp bench ran to its end at slow_cold with the extracted L1, where the schematic run
+of e48295e stopped with "timestep too small" at 68.7 us. Nothing in the circuit that the row
+judges changed, so the earlier stop is not shown to be mended. At fast_hot the output still
+rings after the release, as before.
+
+The full run of 03663e2 took 2805 s on 8 cores, against 2373 s for e48295e. The wave_l1
+configuration adds about 3 minutes (its three l1_ac runs at 104 to 117 s, DRC, LVS,
+extraction and the fault), and the extracted L1 lengthens the filter's transients: wake_ramp
+took 1307 to 1310 s a corner and started 21 minutes into the filter's run, and wake 854 to
+999 s.

@@ -300,8 +300,7 @@ Drawing the L1 equivalent, extracting it and simulating it in the filter found t
      - serious
      - layout/extblock.py adds EXTBlock around each resistor's poly and PolyRes, 0.18 um
        beyond, as make layout's last step.
-     - lvs of wave_l1: 98 devices and 10 ports match (signoff run of the wave_l1
-       configuration, and the full run of 03663e2).
+     - lvs of wave_l1: 98 devices and 10 ports match (full run of 03663e2).
    * - The kit's KLayout deck, which signoff's drc runs, finds no wide-line spacing
        violation where both facing lines are wide: two 0.62 um via stacks 0.20 um apart over
        3.16 um passed it (design run of the kit's run_drc.py).
@@ -327,5 +326,5 @@ Drawing the L1 equivalent, extracting it and simulating it in the filter found t
        block meets the row with 1% to spare. At slow transistors, fast passives and -40 C it
        reads 1663.9 kHz, which stands on the pending list for the cutoff trim.
      - row l1_transmission on the extracted layout: 1342.75, 1124.79 and 1617.43 kHz at
-       tt, slow_cold and fast_hot (signoff run of the wave_l1 configuration at f90d8e5);
-       l1_ac at the five crossings (design runs of f90d8e5).
+       tt, slow_cold and fast_hot (full run of 03663e2); l1_ac at the five crossings
+       (design runs of f90d8e5).

@@ -33,51 +33,58 @@ does not depend on the clock's duty and holds its state while the clock stops.
 
 ## Results
 
-Figures are schematic simulations (every block as transistors, estimated wire loads, no
-layout yet). They come from one `bash .ci/run` on a clean clone of commit e48295e, which took
-40 minutes on 8 cores. Rows in bold are not met, and signoff/pending gives the reason for each.
+Every block is simulated as transistors. The L1 wave equivalent is drawn, and its extracted
+layout stands in the filter; the other blocks are schematics with estimated wire loads. The
+figures come from one `bash .ci/run` on a clean clone of commit 03663e2, which took 47 minutes
+on 8 cores. Rows in bold are not met, and signoff/pending gives the reason for each.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| cutoff (kHz) | 400 to 625 | 499.1 | 419.2 | 599.9 |
-| stopband at 2 MHz (dB) | at least 38 | 48.5 | 54.7 | 42.1 |
-| shape, 8 mismatch samples (dB) | at most 1.0 | 0.12 to 0.40 | | |
-| passband gain at 50 kHz (dB) | -1 to 1 | -0.24 | -0.15 | -0.29 |
+| cutoff (kHz) | 400 to 625 | 497.6 | 418.1 | 598.0 |
+| stopband at 2 MHz (dB) | at least 38 | 48.6 | 54.8 | 42.2 |
+| shape, 8 mismatch samples (dB) | at most 1.0 | 0.14 to 0.65 | | |
+| passband gain at 50 kHz (dB) | -1 to 1 | -0.24 | -0.16 | -0.30 |
 | THD, 100 mVpp at 50 kHz (dB) | at most -40 | -44.2 | -41.3 | -48.8 |
 | PSRR at 100 kHz (dB) | at least 30 | 35.6 | 36.2 | 33.6 |
 | settling to 0.5 mV (us) | at most 20 | 12.6 | 12.6 | 12.5 |
 | supply current (uA) | at most 500 at tt | 484.8 | | |
-| power-down current (nA) | at most 200 at fast_hot | | | 68.1 |
-| loop L1 to C1 gain margin (dB) | at least 6 | 8.8 | 9.2 | 8.4 |
-| loop C1 to L2 gain margin (dB) | at least 6 | 7.5 | 7.4 | 7.6 |
+| power-down current (nA) | at most 200 at fast_hot | | | 68.3 |
+| loop L1 to C1 gain margin (dB) | at least 6 | 8.6 | 8.9 | 8.2 |
+| loop C1 to L2 gain margin (dB) | at least 6 | 7.4 | 7.3 | 7.5 |
 | loop L2 to C2 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.1 |
-| servo phase margin (deg) | at least 45 | 69.2 | 53.3 | 68.6 |
+| servo phase margin (deg) | at least 45 | 69.1 | 53.1 | 68.2 |
 | bias start-up (us) | at most 5 | 3.42 | 4.22 | 3.22 |
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
-| passband gain at 10 kHz, 8 mismatch samples (dB), project row | -1 to 1 | -0.67 to 0.42 | | |
-| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 499.2 | 419.1 | 600.1 |
-| passband gain, clock at 40/60 (dB), project row | -1 to 1 | -0.06 | 0.00 | -0.10 |
+| L1 transmission, the drawn block alone, extracted (kHz) | 1045 to 1633 | 1342.8 | 1124.8 | 1617.4 |
+| passband gain at 10 kHz, 8 mismatch samples (dB), project row | -1 to 1 | -0.70 to 0.59 | | |
+| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 497.6 | 418.1 | 598.1 |
+| passband gain, clock at 40/60 (dB), project row | -1 to 1 | -0.06 | -0.01 | -0.10 |
 | ready high with out off its band, clock stopped 10 us (us), project row | at most 0 | 0 | 0 | 0 |
 | recovery after the clock stop (us), project row | at most 20 | 0 | 0 | 0 |
-| clock spur below the 50 kHz fundamental (dB), project row | at least 60 | 77.0 | 80.1 | 75.3 |
-| **ready after a valid output, vdd ramping (us), project row** | at least 0 | 2.9 | **no figure** | **no figure** |
-| bias_ok peak over vddl, project row | at most 1.05 | 1.008 | 1.022 | 1.003 |
-| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.0 |
+| clock spur below the 50 kHz fundamental (dB), project row | at least 60 | 77.1 | 80.2 | 75.4 |
+| **ready after a valid output, vdd ramping (us), project row** | at least 0 | 2.95 | 2.93 | **no figure** |
+| bias_ok peak over vddl, project row | at most 1.05 | 1.008 | 1.023 | 1.003 |
+| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.1 |
 | output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 244.8 | | |
 
-The vdd-ramp row gave no figure at two corners. At fast_hot the servo winds up during the
-100 us ramp and the output rings after the release, so it has not settled when the record
-ends. At slow_cold ngspice stopped with "timestep too small" at 68.7 us. The design notes
-give the causes.
+signoff marks the filter's rows "met on the schematic" because most blocks are still
+schematics. The drawn L1 passes DRC and LVS and is signed off alone (SIGNOFF PASS for the
+wave_l1 configuration), and the layout is pictured in doc/wave_l1_layout.png.
 
-At the crossings of the specification's ranges (design runs outside CI) two rows are missed:
-THD is -37.7 dB with fast transistors, slow passives and -40 C, and the bias start-up takes
-13.1 us with slow transistors, fast passives and 125 C. Both are on the pending list.
+The vdd-ramp row gave no figure at fast_hot. There the servo winds up during the 100 us ramp
+and the output rings after the release, so it has not settled when the record ends. At
+slow_cold the earlier "timestep too small" at 68.7 us did not recur with the extracted L1.
+The design notes give the causes.
 
-Not yet built: the real-number model, the sequencer's routed flow, the drawn L1 equivalent,
-the planted faults, the cutoff trim, the high-pass output and the servo's lock detector. The
-noise is a .noise estimate with the servo's sampled node held at its settled level, so the
-sampler's own noise is not in it.
+At the crossings of the specification's ranges (design runs outside CI) three rows are
+missed: THD is -37.7 dB with fast transistors, slow passives and -40 C, the bias start-up
+takes 13.1 us with slow transistors, fast passives and 125 C, and the drawn L1 alone reads
+1663.9 kHz with slow transistors, fast passives and -40 C. All three are on the pending list.
+
+Not yet built: the real-number model, the sequencer's routed flow, the three planted faults
+in circuits and logic (the layout fault is built), the cutoff trim, the high-pass output and
+the servo's lock detector. The noise is a .noise estimate with the servo's sampled node held
+at its settled level, so the sampler's own noise is not in it.
 
 ## Using it
 
