@@ -5,7 +5,6 @@
 
 drc off
 snap internal
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
 
 # drawing helpers
 proc um {value} { return "${value}um" }
@@ -51,7 +50,7 @@ proc device {name gencell params orient x y} {
     identify $name
 }
 
-# substrate ties and the n-well guard ring, from the kit's tap procedures
+# substrate ties by the kit's procedure, and the n-well guard ring
 proc ptap {x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; sg13g2::hvsubconn_draw }
 proc ntap {x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -408,5 +407,5 @@ proc wave_l1_cell {} {
 
 vdta_cell
 wave_l1_cell
-gds write $out/wave_l1.gds
+gds write wave_l1.gds
 quit -noprompt
