@@ -79,7 +79,14 @@ proc pin {name layer x1 y1 x2 y2 index} {
 # VDTA cell
 # The ports leave on M4 at the bottom edge, vdd on the M3 rail across the top, and vss on
 # the substrate ring, so the four copies abut side by side.
+# x of each port's drop in the cell, which the top level wires to
+array set drop {p 3.9 n 4.6 nb 5.3 z 24.6 pd 43.9 vmid 44.6 x 45.3}
+
+# rppd heads: the via sits 0.24 um past the body's end
+proc head {length} { return [expr {$length / 2 + 0.24}] }
+
 proc vdta_cell {} {
+    global drop
     set ::editing vdta_l1
     load vdta_l1
 
@@ -87,7 +94,8 @@ proc vdta_cell {} {
     set tail {sg13_hv_nmos {w 1.08 l 4 nf 1 m 1 guard 0}}
     set park {sg13_hv_nmos {w 0.5 l 0.45 nf 1 m 1 guard 0}}
     set load {sg13_hv_pmos {w 2 l 2 nf 1 m 1 guard 0}}
-    set degen {rppd {w 1 l 40.59 m 1 nx 1 bar 0 guard 0}}
+    set ldegen 40.59
+    set degen [list rppd [list w 1 l $ldegen m 1 nx 1 bar 0 guard 0]]
 
     # rows and tracks
     set yp 26.0
@@ -96,7 +104,6 @@ proc vdta_cell {} {
     set xc 25.0
     array set track [list sb1 23.0 sa1 24.2 sb2 25.4 sa2 26.6 d1 27.8 d2 27.8 z 29.0 x 29.0 \
         g1 31.2 g2 32.0 dg 33.0 vdd 36.1 nb 3.0 pd 5.4 vmid 1.8 t1 7.2 t2 8.0]
-    array set drop {p 3.9 n 4.6 nb 5.3 z 24.6 pd 43.9 vmid 44.6 x 45.3}
     array set channel {sb1 1.1 sa1 1.8 sb2 2.5 sa2 3.2 t1 47.0 t2 47.7}
 
     # substrate ring, with a strip between the resistors and the pairs
@@ -180,8 +187,8 @@ proc vdta_cell {} {
     # degeneration, interdigitated R1 R3 R2 R4 between dummies
     foreach {name y left right} {D0 9.0 vss vss R1 11.0 sa1 t1 R3 13.0 sa2 t2 R2 15.0 sb1 t1 R4 17.0 sb2 t2 D1 19.0 vss vss} {
         device $name {*}$degen 90 $xc $y
-        set xl [expr {$xc - 40.59 / 2 - 0.24}]
-        set xr [expr {$xc + 40.59 / 2 + 0.24}]
+        set xl [expr {$xc - [head $ldegen]}]
+        set xr [expr {$xc + [head $ldegen]}]
         if {$left eq "vss"} {
             rect metal1 0.4 [expr {$y - 0.15}] $xl [expr {$y + 0.15}]
             rect metal1 $xr [expr {$y - 0.15}] 49.6 [expr {$y + 0.15}]
@@ -273,6 +280,7 @@ proc mim {x1 y1 side tab ytab} {
 
 # wave equivalent
 proc wave_l1_cell {} {
+    global drop
     set ::editing wave_l1
     load wave_l1
 
@@ -291,7 +299,7 @@ proc wave_l1_cell {} {
         identify x$name
         set x0($name) [expr {$k * $pitch}]
     }
-    foreach {port dx} {p 3.9 n 4.6 nb 5.3 z 24.6 pd 43.9 vmid 44.6 x 45.3} {
+    foreach {port dx} [array get drop] {
         foreach name $names { set at($name.$port) [expr {$x0($name) + $dx}] }
     }
 
@@ -303,8 +311,8 @@ proc wave_l1_cell {} {
     # node ends at the top of the first half, vmid at the top of the second
     set order {z_lis x1 z_inv bi z_sub fwd z_refl refl}
     set xr 8.0
-    set top [expr {$yr + $lhalf / 2 + 0.24}]
-    set bottom [expr {$yr - $lhalf / 2 - 0.24}]
+    set top [expr {$yr + [head $lhalf]}]
+    set bottom [expr {$yr - [head $lhalf]}]
     for {set k 0} {$k < 18} {incr k} {
         set x [expr {$xr + 2.0 * $k}]
         device R$k {*}$half 0 $x $yr
@@ -371,7 +379,8 @@ proc wave_l1_cell {} {
     }
     foreach net {x1 bi fwd refl z_lis z_inv z_sub z_refl} { lappend reach($net) $at(r.$net) }
     lappend reach(vmid) [expr {$xr + 32.0}]
-    foreach net {vmid nb pd a b bs fwd refl} { lappend reach($net) 0.15 }
+    set ports {vmid nb pd a b bs fwd refl}
+    foreach net $ports { lappend reach($net) 0.15 }
     foreach net $nets {
         set xs [lsort -real $reach($net)]
         m3 $track($net) [lindex $xs 0] [lindex $xs end]
@@ -398,11 +407,9 @@ proc wave_l1_cell {} {
     set index 1
     pin vdd metal3 1.0 [expr {$yv + 35.8}] 2.0 [expr {$yv + 36.4}] $index
     pin vss metal1 10.0 [expr {$yv + 0.25}] 11.0 [expr {$yv + 0.55}] [incr index]
-    foreach net {vmid nb pd a b bs} {
+    foreach net $ports {
         pin $net metal3 0.0 [expr {$track($net) - 0.15}] 0.3 [expr {$track($net) + 0.15}] [incr index]
     }
-    pin fwd metal3 0.0 [expr {$track(fwd) - 0.15}] 0.3 [expr {$track(fwd) + 0.15}] [incr index]
-    pin refl metal3 0.0 [expr {$track(refl) - 0.15}] 0.3 [expr {$track(refl) + 0.15}] [incr index]
 }
 
 vdta_cell

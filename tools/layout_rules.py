@@ -166,7 +166,7 @@ def check_wide_spacing(layout, top):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print(__doc__.splitlines()[2].strip(), file=sys.stderr)
+        print("usage: layout_rules.py GDS [TOPCELL]", file=sys.stderr)
         return 2
     try:
         layout, top = load(argv[1], argv[2] if len(argv) == 3 else None)
