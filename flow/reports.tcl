@@ -4,7 +4,7 @@
 # max delay from en and bias_ok untimed.
 set ::sta_preset_clear_arcs_enabled 1
 
-report_checks -path_delay max -corner slow -format full_clock_expanded \
+report_checks -path_delay max -corner slow -format full_clock_expanded -digits 3 \
   > $::env(REPORTS_DIR)/seq_setup_slow.rpt
-report_checks -path_delay min -corner fast -format full_clock_expanded \
+report_checks -path_delay min -corner fast -format full_clock_expanded -digits 3 \
   > $::env(REPORTS_DIR)/seq_hold_fast.rpt
