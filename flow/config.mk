@@ -15,7 +15,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # The stock grid stops with PDN-0185 on a core narrower than about 54 um, where its
-# TopMetal1 stripes find no room
+# TopMetal1 stripes find no room.
 export DIE_AREA = 0 0 110 110
 export CORE_AREA = 20 20 90 90
 export PLACE_DENSITY = 0.6
