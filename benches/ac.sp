@@ -33,6 +33,7 @@ ac dec 50 1k 10meg
 let gdb = db(v(out))
 let g10k = gdb[50]
 let gn = gdb - g10k
+wrdata ac_response.txt gn
 
 * shape against the ideal 500 kHz Butterworth, 10 kHz to 1 MHz
 let ideal = -10*log10(1 + (frequency/500e3)^8)

@@ -14,7 +14,7 @@ set num_threads=1
 * This bench keeps the trtol of 1 that the sequencer's XSPICE devices force, because at 7 the
 * few-ns bias_ok peak read 0.0003 of vddl low at fast_hot, a fifth of the margin it had before
 * the down-shifter was mended.
-save v(out) i(Vdd) v(bias_ok) v(vddl) v(en) v(ready)
+save v(out) i(Vdd) v(bias_ok) v(vddl) v(en) v(ready) v(vmid) v(bias_en) v(release)
 tran 10n 59u
 wrdata wake.txt v(out)
 meas tran idd avg i(Vdd) from=32u to=38u
@@ -30,5 +30,10 @@ echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 echo "bias_ok_peak_ratio = $&bias_ok_peak_ratio"
 echo "ready_us = $&ready_us"
+
+* wake-up events for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wake_events.txt v(out) v(vmid) v(en) v(bias_en) v(bias_ok) v(release) v(ready)
 .endc
 .end
