@@ -187,7 +187,7 @@ def build_table(run_name, parts, root="."):
                f"report.json of the {run_name}. Min and max are the least and greatest figure "
                f"over the corners or samples named, and typ is the figure at {TYPICAL}.")
     lines = [caption, "",
-             "| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Status | Source |",
+             "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |",
              "|---|---|---|---|---|---|---|---|---|"]
     for config, folder in parts:
         specs = load_config(config, root)
