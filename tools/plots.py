@@ -116,6 +116,7 @@ def figure(width=6.4, height=3.8):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    matplotlib.rcParams.update({"axes.titlesize": 10, "font.size": 9})
     return plt, plt.figure(figsize=(width, height), dpi=100)
 
 
@@ -127,18 +128,27 @@ def save(plt, fig, output):
 
 def plot_response(run_name, output, folders):
     files = find(folders, "ac", "ac_response.txt")
-    plt, fig = figure()
-    axes = fig.add_subplot()
+    plt, fig = figure(6.4, 5.0)
+    top = fig.add_subplot(3, 1, (1, 2))
+    bottom = fig.add_subplot(3, 1, 3, sharex=top)
     for corner, path in files.items():
         data = read_columns(path)
-        axes.semilogx(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner)
+        if data.shape[1] != 2:
+            raise PlotError(f"{path}: not one frequency and one gain column")
+        frequency, gain = data[:, 0], data[:, 1]
+        top.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
+        band = frequency <= 2e6
+        bottom.semilogx(frequency[band], gain[band] - butterworth_db(frequency[band]),
+                        color=COLOURS[corner])
     frequency = np.logspace(3, 7, 400)
-    axes.semilogx(frequency, butterworth_db(frequency), "k--", linewidth=1,
-                  label="ideal, 500 kHz")
-    axes.set(xlim=(1e4, 1e7), ylim=(-90, 5), xlabel="frequency (Hz)",
-             ylabel="gain re 10 kHz (dB)", title=f"Response, {run_name}")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower left")
+    top.semilogx(frequency, butterworth_db(frequency), "k--", linewidth=1,
+                 label="ideal, 500 kHz")
+    top.set(xlim=(1e4, 1e7), ylim=(-90, 5), ylabel="gain re 10 kHz (dB)",
+            title=f"Response at each corner\n{run_name}")
+    top.grid(True, which="both", linewidth=0.3)
+    top.legend(loc="lower left")
+    bottom.set(xlabel="frequency (Hz)", ylabel="gain - ideal (dB)")
+    bottom.grid(True, which="both", linewidth=0.3)
     save(plt, fig, output)
 
 
@@ -160,7 +170,7 @@ def plot_spectrum(run_name, output, folders):
                   color=COLOURS[corner], label=corner)
     axes.set(xlim=(0, (count + 1) * FUNDAMENTAL / 1e3), ylim=(-140, 5),
              xlabel="frequency (kHz)", ylabel="level re fundamental (dB)",
-             title=f"Output spectrum, 100 mVpp at 50 kHz, {run_name}")
+             title=f"Output spectrum, 100 mVpp at 50 kHz\n{run_name}")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper right")
     save(plt, fig, output)
@@ -177,7 +187,7 @@ def plot_wake(run_name, output, folders, corner="tt"):
     top = fig.add_subplot(2, 1, 1)
     top.plot(time, waves["out"] - waves["vmid"], color="tab:blue", linewidth=1)
     top.set(ylabel="out - vmid (V)", xlim=(0, 30),
-            title=f"Wake-up at {corner}, input at vmid + 50 mV, {run_name}")
+            title=f"Wake-up at {corner}, input at vmid + 50 mV\n{run_name}")
     top.grid(True, linewidth=0.3)
     bottom = fig.add_subplot(2, 1, 2, sharex=top)
     high = max(waves[name].max() for name in EVENTS)
