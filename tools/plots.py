@@ -128,27 +128,20 @@ def save(plt, fig, output):
 
 def plot_response(run_name, output, folders):
     files = find(folders, "ac", "ac_response.txt")
-    plt, fig = figure(6.4, 5.0)
-    top = fig.add_subplot(3, 1, (1, 2))
-    bottom = fig.add_subplot(3, 1, 3, sharex=top)
+    plt, fig = figure()
+    axes = fig.add_subplot()
     for corner, path in files.items():
         data = read_columns(path)
         if data.shape[1] != 2:
             raise PlotError(f"{path}: not one frequency and one gain column")
-        frequency, gain = data[:, 0], data[:, 1]
-        top.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
-        band = frequency <= 2e6
-        bottom.semilogx(frequency[band], gain[band] - butterworth_db(frequency[band]),
-                        color=COLOURS[corner])
+        axes.semilogx(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner)
     frequency = np.logspace(3, 7, 400)
-    top.semilogx(frequency, butterworth_db(frequency), "k--", linewidth=1,
-                 label="ideal, 500 kHz")
-    top.set(xlim=(1e4, 1e7), ylim=(-90, 5), ylabel="gain re 10 kHz (dB)",
-            title=f"Response at each corner\n{run_name}")
-    top.grid(True, which="both", linewidth=0.3)
-    top.legend(loc="lower left")
-    bottom.set(xlabel="frequency (Hz)", ylabel="gain - ideal (dB)")
-    bottom.grid(True, which="both", linewidth=0.3)
+    axes.semilogx(frequency, butterworth_db(frequency), "k--", linewidth=1,
+                  label="ideal, 500 kHz")
+    axes.set(xlim=(1e4, 1e7), ylim=(-90, 5), xlabel="frequency (Hz)",
+             ylabel="gain re 10 kHz (dB)", title=f"Response at each corner\n{run_name}")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left")
     save(plt, fig, output)
 
 

@@ -163,7 +163,40 @@ corner that was run.
 
 ## Plots
 
-PLOTS
+### Response
+
+![Gain at tt, slow_cold and fast_hot against the ideal 500 kHz Butterworth](response.png)
+
+The gain from the 1 kOhm source to out, normalised at 10 kHz, at each corner, with the ideal
+fourth-order Butterworth at 500 kHz dashed. The untrimmed cutoff moves with the rppd and MIM
+corners, from 418 kHz at slow_cold to 598 kHz at fast_hot. The curves come from design runs of
+the ac bench of commit 9279344 at tt, slow_cold and fast_hot, on the schematic with the L1 wave
+equivalent from its extracted layout.
+
+### Output spectrum
+
+![Output spectrum for 100 mVpp at 50 kHz at each corner](spectrum.png)
+
+The spectrum of out over the last 50 kHz period of the thd bench, relative to the fundamental,
+at each corner. The third harmonic sets the THD. Note the tone at 500 kHz, half the clock, with
+sidebands at 450 and 550 kHz and a partner at 1.5 MHz. It lies about 49 dB below the
+fundamental at tt, well above the clock spurs at 950 kHz to 1.05 MHz that the clock spur row
+measures, and no row covers it. The spectrum comes from thd.txt of the full CI run of commit
+03663e2, on the schematic with the L1 wave equivalent from its extracted layout.
+
+### Wake-up
+
+![Wake-up at tt with en, bias_en, bias_ok, release and ready](wake.png)
+
+WAKE_CAPTION
+
+### Layout of the L1 wave equivalent
+
+![Layout of the drawn L1 wave equivalent](wave_l1_layout.png)
+
+The L1 wave equivalent is the only block drawn so far. The picture is made by layout/render.py
+from the GDS that the layout script writes, and its extracted netlist stands in the filter in
+every figure above.
 
 ## Modes not built
 
