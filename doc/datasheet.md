@@ -16,21 +16,21 @@ the macro.
 ## Block diagram
 
 ```
-                      vdd domain (3.0 to 3.6 V)
-           +-----------------------------------------------------------+
-  in ----->| L1 ==> C1 ==> L2 ==> C2 ==> source follower |-----> out
-           |   <==     <==     <==                        |
-           |  wave equivalents, cross-cascade             |
-           |                                              |
-           |  constant-gm bias and replica servo (nb) ----+--> bias_ok
-           |  level shifters for bias_en, release, clock  |
-           +-----------------------------------------------------------+
-                ^ bias_en   ^ release   ^ clock             | bias_ok
-                |           |           |                   v
-           +-----------------------------------------------------------+
-  en  ---->|  wake-up sequencer, vddl domain (1.2 V)                    |-----> ready
-  clk ---->|  two-flop synchronisers, 8 cycles, release, 4 cycles       |
-           +-----------------------------------------------------------+
+                 vdd domain, 3.0 to 3.6 V
+            +--------------------------------------------------+
+  in  ----->|  L1 ==> C1 ==> L2 ==> C2 ==> source follower     |-----> out
+            |     <==    <==    <==        (gate held until    |
+            |  wave equivalents,            release)           |
+            |  cross-cascade                                   |
+            |  constant-gm bias and replica servo              |
+            |  level shifters (bias_en, release, clock)        |
+            +--------------------------------------------------+
+                 ^ bias_en     ^ release     ^ clock    | bias_ok
+                 |             |             |          v
+            +--------------------------------------------------+
+  en  ----->|  wake-up sequencer, vddl domain, 1.2 V           |-----> ready
+  clk ----->|  synchronisers, 8 cycles, release, 4 cycles      |
+            +--------------------------------------------------+
 ```
 
 The forward waves run from the input to the output follower, and the backward waves run the
@@ -46,7 +46,7 @@ bias cell's bias_ok are internal to the macro.
 | vss | ground | both | 0 V | common ground of both domains |
 | vddl | supply | vddl | 1.08 to 1.32 V | sequencer, clock gate and level-shifter inputs |
 | vmid | input | vdd | vdd/2 | mid-rail reference, return of every port resistor and park level in power-down |
-| in | input | vdd | vmid + 50 mV peak | filter input, driven from a 1 kOhm source |
+| in | input | vdd | vmid, 100 mVpp | filter input, driven from a 1 kOhm source |
 | out | output | vdd | vmid + 0.78 to 0.92 V at rest | buffered low-pass output, loaded by 5 pF, parked at vmid in power-down |
 | clk | input | vddl | vddl logic | sequencer and servo clock, 1 MHz |
 | en | input | vddl | vddl logic | enable, low is power-down, asynchronous |
@@ -60,7 +60,7 @@ bias cell's bias_ok are internal to the macro.
 ### Absolute maximum ratings
 
 No absolute maximum ratings have been characterised for the macro. The limits of the kit's
-sg13_hv devices apply to vdd and of its logic devices to vddl, and the macro must not be run
+sg13_hv devices apply to vdd and those of its 1.2 V standard cells to vddl, and the macro must not be run
 outside the recommended conditions below.
 
 ### Recommended operating conditions
