@@ -120,9 +120,9 @@ def figure(width=6.4, height=3.8):
     return plt, plt.figure(figsize=(width, height), dpi=100)
 
 
-def save(plt, fig, output):
+def save(plt, fig, output, run_name):
     fig.tight_layout()
-    fig.savefig(output, dpi=100)
+    fig.savefig(output, dpi=100, metadata={"Description": f"made by tools/plots.py from the {run_name}"})
     plt.close(fig)
 
 
@@ -142,7 +142,7 @@ def plot_response(run_name, output, folders):
              ylabel="gain re 10 kHz (dB)", title=f"Response at each corner\n{run_name}")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
-    save(plt, fig, output)
+    save(plt, fig, output, run_name)
 
 
 def plot_spectrum(run_name, output, folders):
@@ -166,7 +166,7 @@ def plot_spectrum(run_name, output, folders):
              title=f"Output spectrum, 100 mVpp at 50 kHz\n{run_name}")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper right")
-    save(plt, fig, output)
+    save(plt, fig, output, run_name)
 
 
 def plot_wake(run_name, output, folders, corner="tt"):
@@ -176,14 +176,18 @@ def plot_wake(run_name, output, folders, corner="tt"):
     waves = read_columns(files[corner], ["time", "out", "vmid"] + EVENTS)
     events = wake_events(waves)
     time = waves["time"] * 1e6
+    high = max(waves[name].max() for name in EVENTS)
+    start = first_rise(waves["time"], waves["en"], high / 2) * 1e6
     plt, fig = figure(6.4, 4.6)
     top = fig.add_subplot(2, 1, 1)
     top.plot(time, waves["out"] - waves["vmid"], color="tab:blue", linewidth=1)
-    top.set(ylabel="out - vmid (V)", xlim=(0, 30),
-            title=f"Wake-up at {corner}, input at vmid + 50 mV\n{run_name}")
+    for name in ("release", "ready"):
+        if events[name] is not None:
+            top.axvline(start + events[name], color="grey", linestyle=":", linewidth=1)
+    top.set(ylabel="out - vmid (V)", xlim=(0, 30))
+    fig.suptitle(f"Wake-up at {corner}, input at vmid + 50 mV\n{run_name}", fontsize=10)
     top.grid(True, linewidth=0.3)
     bottom = fig.add_subplot(2, 1, 2, sharex=top)
-    high = max(waves[name].max() for name in EVENTS)
     for index, name in enumerate(EVENTS):
         base = 1.5 * (len(EVENTS) - 1 - index)
         bottom.plot(time, base + waves[name] / high, color="black", linewidth=1)
@@ -192,8 +196,7 @@ def plot_wake(run_name, output, folders, corner="tt"):
         bottom.text(30.3, base + 0.3, label, fontsize=8, va="center")
     bottom.set(xlabel="time (us)", yticks=[], xlim=(0, 30))
     bottom.grid(True, axis="x", linewidth=0.3)
-    fig.subplots_adjust(right=0.8)
-    save(plt, fig, output)
+    save(plt, fig, output, run_name)
     return events
 
 

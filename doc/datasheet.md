@@ -155,11 +155,25 @@ release, which connects the follower's gate to the filter, and asserts ready 4 c
 A falling en clears bias_en, release and ready at once, without the clock, and a falling
 bias_ok clears release and ready.
 
-TIMING_TABLE
+| Signal | Asserted | Time from en at tt |
+|---|---|---|
+| en | by the user, asynchronously | 0 |
+| bias_en | on the second rising clock edge after en | 1.50 us |
+| bias_ok | once the bias cell's current comparator trips | 1.55 us |
+| release | 8 clock cycles after bias_ok has passed its own two flip-flops | 11.50 us |
+| ready | 4 clock cycles after release | 15.50 us |
 
-Note that ready is timed by the clock and not by a lock detector on the servo. bias_ok
-reports the bias current and the supply, and the counts cover the servo's settling at every
-corner that was run.
+The times come from a design run of the wake bench of commit 9279344 at tt, with en rising
+0.5 us before a clock edge, taken where each signal crosses half of vddl. Because every step
+after bias_ok is counted on the clock, the times move by up to one clock period with the phase
+of en. The wake benches of the full CI run of commit 03663e2 put ready 15.50 us after en at all
+three corners, and the output inside 0.5 mV of its final value 12.53 to 12.58 us after en (the
+settling row), so the output has settled about 3 us before ready rises.
+
+Note that ready is timed by the clock and not by a lock detector on the servo, which is not
+built. bias_ok reports the bias current and the supply, and at tt it rises only 0.05 us after
+bias_en, so the counts alone cover the servo's settling. They did at every corner that was
+run, but with vdd ramping over 100 us the fast_hot case has no figure yet (see above).
 
 ## Plots
 
@@ -188,7 +202,12 @@ measures, and no row covers it. The spectrum comes from thd.txt of the full CI r
 
 ![Wake-up at tt with en, bias_en, bias_ok, release and ready](wake.png)
 
-WAKE_CAPTION
+The output (as out - vmid) and the logic signals at tt while the filter wakes with its input
+held at vmid + 50 mV. The dotted lines mark release and ready. out moves to its operating level
+as soon as bias_en starts the follower, with the follower's gate still held at vmid, and takes
+the filter's 50 mV step when release connects the gate. The input returns to vmid at 24 us.
+The waveform comes from a design run of the wake bench of commit 9279344 at tt, on the
+schematic with the L1 wave equivalent from its extracted layout.
 
 ### Layout of the L1 wave equivalent
 
