@@ -130,7 +130,7 @@ a model, because the real-number model is not built.
 The rows that are not met are open items of the project.
 
 - With vdd ramping over 100 us, ready rose 2.95 us after the output was valid at tt and
-  2.93 us after at slow_cold. At fast_hot the servo winds up during the slow ramp and the
+  2.93 us after at slow_cold (post.log of the wake_ramp bench in the same run). At fast_hot the servo winds up during the slow ramp and the
   output was still ringing when the record ended, so the row has no figure for that corner
   and signoff gives it none at all.
 - The model's agreement and the sequencer's routed setup slack, hold slack and router
@@ -138,9 +138,12 @@ The rows that are not met are open items of the project.
   route flow are not built.
 
 Three rows also miss their limits at crossings of the specification's ranges, which are run
-outside CI. THD is -37.7 dB with fast transistors, slow passives, -40 C and 3.6 V. The bias
-start-up takes 13.1 us with slow transistors, fast passives, 125 C and 3.0 V. The drawn L1
-alone reads 1663.9 kHz with slow transistors, fast passives, -40 C and 3.0 V.
+outside CI in the crossings configuration. THD is -37.7 dB with fast transistors, slow
+passives, -40 C and 3.6 V (design run of 7fb687b). The bias start-up takes 13.1 us with slow
+transistors, fast passives, 125 C and 3.0 V (design run of 08a2352). The drawn L1 alone reads
+1663.9 kHz with slow transistors, fast passives, -40 C and 3.0 V (design run of f90d8e5, from
+its extracted layout). The THD and start-up runs predate the drawn L1, so they are on the
+schematic alone.
 
 A few figures that have no row of their own are printed by the wake bench of the same CI
 run. The active supply current is 366 uA at slow_cold and 702 uA at fast_hot, and the
