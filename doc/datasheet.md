@@ -55,8 +55,8 @@ bias cell's bias_ok are internal to the macro.
 | hp_en | input | vddl | vddl logic | high-pass output enable, not built |
 | hp_out | output | vdd | analog | complementary high-pass output, not built |
 
-The levels of out are taken with the input at vmid from the wake benches of the full CI run of
-commit 03663e2, 0.85 V at tt, 0.92 V at slow_cold and 0.78 V at fast_hot.
+The levels of out were read with the input at vmid in the wake benches of the full CI run of
+commit 03663e2. out sits 0.85 V above vmid at tt, 0.92 V at slow_cold and 0.78 V at fast_hot.
 
 ## Operating conditions
 
