@@ -756,3 +756,53 @@ configuration adds about 3 minutes (its three l1_ac runs at 104 to 117 s, DRC, L
 extraction and the fault), and the extracted L1 lengthens the filter's transients: wake_ramp
 took 1307 to 1310 s a corner and started 21 minutes into the filter's run, and wake 854 to
 999 s.
+
+Sequencer place and route
+-------------------------
+
+flow/wake_seq.sh runs the stock OpenROAD flow on wake_seq with the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) libraries, a 5% derate at both, and the 1 MHz clock. The design is a
+dozen registers, so the core is far larger than the logic needs: with a core sized from the
+utilisation the stock power grid stopped with PDN-0185, because its TopMetal1 stripes found
+no room, and a 70 um core on a 110 um die fixed it. The flow's own repair steps never time the
+clear from en or bias_ok to the outputs, because OpenSTA skips reset-to-Q arcs by default.
+Its first setup figure was therefore a register path with 998.9 ns of slack. The report hook
+turns those arcs on, and the clear is held to a 10 ns maximum delay, a figure of our own
+choice that is far inside the sequencer's clock period.
+
+In the design run of d515df6 (signoff sim, seq_flow) the worst setup slack at the slow corner
+was 8.846 ns, on the clear from en to release_gate, the worst hold slack at the fast corner
+0.116 ns, on the bias_ok synchroniser, and the detailed router left no violation. The run took
+53 s on one thread. The flow places fill cells after detailed routing, and the violation count
+is the router's, taken before the fill. The flow's LVS step is not run, because it fails as
+installed.
+
+Planted faults
+--------------
+
+Three faults are planted by patches under tests/faults, each aimed at a short bench. Their
+first runs were design runs on patched copies of f23f8a9, one corner each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Fault
+     - Slip
+     - What the row saw
+   * - replica_load
+     - One of the four 20 kOhm units of the replica stage's load is drawn 67.66 um long
+       instead of 76.66 um, so the load reads 3% low and the servo sets every stage's g
+       about 3% high. The real-number model takes g from the same loaded stage, so its
+       cutoff moves with the circuit's.
+     - ac at fast_hot: cutoff 680.8 kHz against 625, passband gain +3.42 dB (598.0 kHz and
+       -0.30 dB without the fault).
+   * - no_startup
+     - The bias core's start-up injector is left out of its sheet.
+     - startup at tt: after the power-down release the core stays at 1e-14 A and the row
+       reads 23.5 us against 5 us. With the supply ramping it still started (0.79 us), which
+       was not looked into further.
+   * - early_release
+     - The settling count compares with the ready count instead of the wait count, so
+       release_gate rises four clock cycles early.
+     - seq_bench: 25 failures, each a release_gate that rose early.
