@@ -55,7 +55,8 @@ that covers it. Where the covering run has not been made yet, the entry says so.
        run of b7025d2) and leads by 6.2 us at fast_hot (both runs), where the servo winds up
        while vdd is low. In the full run of e48295e it is met at tt (+2.95 us); at fast_hot
        the output still rings when the record ends, and at slow_cold ngspice stopped with
-       "timestep too small", so neither gave a figure. Open, on the pending list.
+       "timestep too small", so neither gave a figure. Open, on the pending list. A bias
+       stuck at zero is the planted fault no_startup, which the row bias_startup catches.
    * - Without vddl the latch-type shifters keep their last state, so the filter stays on
        (about 437 uA against 200 nA) or wakes at random.
      - serious
