@@ -99,7 +99,9 @@ tests, then `signoff run` on every configuration in signoff/, and prints the ope
     make test
 
 The project needs `signoff`, the machine's sign-off command, and the tools that it drives
-(ngspice with the kit's models, xschem, Icarus Verilog, Magic, and KLayout with its Python module). A run is signed off only when its
+(ngspice with the kit's models, xschem, Icarus Verilog, Magic, KLayout with its Python module, Yosys,
+OpenROAD and the OpenROAD flow scripts under /opt/orfs/flow or FLOW_HOME), and Python's
+matplotlib for the datasheet's plots, which .ci/run installs with pip when it is missing. A run is signed off only when its
 last line is SIGNOFF PASS. SIGNOFF OPEN means that every failure stands on the pending list
 (signoff/pending), which CI prints.
 
@@ -111,8 +113,9 @@ last line is SIGNOFF PASS. SIGNOFF OPEN means that every failure stands on the p
 | spice/ | wave blocks, wave equivalents, the bias cell that joins the servo's sheets, and the top level, hand-written SPICE |
 | layout/ | the drawn L1 wave equivalent: wave_l1.tcl, a Magic script that places the kit's devices and draws every wire by coordinates, extblock.py, which adds the resistor marker that Magic leaves out of its GDS, and render.py for the layout picture |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| flow/ | wake_seq.sh, which runs the sequencer through the stock OpenROAD flow (config.mk, the SDC, a track file and a report hook) and prints its routed slack and router violations through figures.py |
 | benches/ | ngspice benches, one per figure group, post.py for waveform figures, design.toml for the block benches run outside CI, crossings.toml for the crossings of the specification's ranges, and tail_load.inc and tail_load_l1.inc, typed out by tools/tail_load.py |
-| tools/ | cellgen.py and tail_load.py, which type out sheets and bench loads, and layout_rules.py, the project's own measurement of LU.b and the wide-line spacing on a GDS |
-| tests/ | unit tests of post.py and layout_rules.py, the sequencer testbench, the planted faults, test cases |
+| tools/ | cellgen.py and tail_load.py, which type out sheets and bench loads, layout_rules.py, the project's own measurement of LU.b and the wide-line spacing on a GDS, datasheet.py, which writes the datasheet's table of electrical characteristics from a signoff run, and plots.py for the datasheet's plots |
+| tests/ | unit tests of the measurement and report scripts, the sequencer testbench, the planted faults (patches under tests/faults), test cases |
 | signoff/ | the configurations (wavefilter, the whole macro; wave_l1, the drawn block alone), the locked limits (copied unchanged) and the pending list |
-| doc/ | design notes, the design review table and the layout picture |
+| doc/ | the datasheet with its plots, the design notes, the design review table and the layout picture |
