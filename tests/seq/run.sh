@@ -6,7 +6,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 build="${SIGNOFF_DIR:-$root/build/seq}"
 mkdir -p "$build"
 
-iverilog -g2012 -Wall -o "$build/wake_seq_tb.vvp" -s wake_seq_tb \
+iverilog -g2012 -Wall -o "$build/wake_seq_tb.vvp" -s wake_seq_tb "$root/model/wavefilter.sv" \
   "$root/rtl/wake_seq.sv" "$root/tests/seq/wake_seq_tb.sv" >"$build/wake_seq_tb.log" 2>&1 ||
   { cat "$build/wake_seq_tb.log" >&2; exit 2; }
 vvp -n "$build/wake_seq_tb.vvp" >>"$build/wake_seq_tb.log" 2>&1 ||

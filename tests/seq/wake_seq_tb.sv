@@ -1,4 +1,5 @@
-// Self-checking testbench of wake_seq
+// Self-checking testbench of wake_seq around the filter's real-number model, whose wake-up
+// gives bias_ok
 `timescale 1ns / 1ps
 
 module wake_seq_tb;
@@ -7,8 +8,11 @@ module wake_seq_tb;
 
   logic clk = 1'b0;
   logic en = 1'b0;
-  logic bias_ok = 1'b0;
+  logic supply_ok = 1'b1;
+  logic bias_ok;
   logic bias_en, release_gate, ready;
+  real filter_in = 1.65;
+  real filter_out;
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -21,6 +25,16 @@ module wake_seq_tb;
       .bias_en(bias_en),
       .release_gate(release_gate),
       .ready(ready)
+  );
+
+  // A 1 ns step is enough here, because only the wake-up is judged.
+  wavefilter #(.STEP(1.0e-9)) filter (
+      .bias_en(bias_en),
+      .release_gate(release_gate),
+      .supply_ok(supply_ok),
+      .in(filter_in),
+      .out(filter_out),
+      .bias_ok(bias_ok)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -77,36 +91,69 @@ module wake_seq_tb;
     end
   endtask
 
+  // The model's bias_ok must follow its bias within a fraction of a clock period.
+  localparam time BIAS_OK_LIMIT = PERIOD / 4;
+
+  task automatic expect_bias_ok(input string step, input logic level);
+    fork : waiting
+      wait (bias_ok === level);
+      #(BIAS_OK_LIMIT);
+    join_any
+    disable waiting;
+    if (bias_ok !== level) begin
+      failures++;
+      $display("%t FAIL %s: bias_ok = %b, expected %b", $time, step, bias_ok, level);
+    end
+  endtask
+
+  // The supply comes back in the middle of the low phase, and the model raises bias_ok.
+  task automatic restore_supply(input string step);
+    mid_cycle();
+    supply_ok = 1'b1;
+    expect_bias_ok(step, 1'b1);
+  endtask
+
   task automatic power_down;
     mid_cycle();
     en = 1'b0;
-    bias_ok = 1'b0;
     #1 expect_outputs("power-down", 3'b000);
+    expect_bias_ok("power-down, bias_ok", 1'b0);
+    supply_ok = 1'b1;
     after_edges(2);
     expect_outputs("power-down held", 3'b000);
   endtask
 
-  // From power-down: en rises, bias_ok follows after bias_delay edges of bias_en.
+  // From power-down: en rises with the supply still out, which keeps bias_ok low for
+  // bias_delay edges of bias_en, then the supply returns.
   task automatic wake(input string step, input int bias_delay);
     mid_cycle();
+    supply_ok = 1'b0;
     en = 1'b1;
     expect_run({step, ", en synchroniser"}, 2, 2, NEVER, NEVER);
     repeat (bias_delay) begin
       after_edges(1);
       expect_outputs({step, ", waiting for bias_ok"}, 3'b100);
     end
-    mid_cycle();
-    bias_ok = 1'b1;
+    restore_supply({step, ", bias_ok"});
     expect_run({step, ", bias_ok synchroniser and count"}, 14, 1, 10, 14);
+  endtask
+
+  // The first steps of a wake with bias_ok held low by the supply
+  task automatic enable_without_supply(input int edges);
+    mid_cycle();
+    supply_ok = 1'b0;
+    en = 1'b1;
+    after_edges(edges);
   endtask
 
   task automatic drop_en(input string step);
     mid_cycle();
     en = 1'b0;
     #1 expect_outputs({step, ", at once"}, 3'b000);
+    expect_bias_ok({step, ", bias_ok"}, 1'b0);
     after_edges(3);
     expect_outputs({step, ", held"}, 3'b000);
-    bias_ok = 1'b0;
+    supply_ok = 1'b1;
   endtask
 
   initial begin
@@ -128,33 +175,22 @@ module wake_seq_tb;
     after_edges(1);
     drop_en("en falls inside the en synchroniser");
 
-    mid_cycle();
-    en = 1'b1;
-    after_edges(2);
+    enable_without_supply(2);
     drop_en("en falls while bias_ok is low");
 
-    mid_cycle();
-    en = 1'b1;
-    after_edges(3);
-    mid_cycle();
-    bias_ok = 1'b1;
+    enable_without_supply(3);
+    restore_supply("bias_ok before the bias_ok synchroniser");
     after_edges(1);
     drop_en("en falls inside the bias_ok synchroniser");
 
-    mid_cycle();
-    en = 1'b1;
-    after_edges(3);
-    mid_cycle();
-    bias_ok = 1'b1;
+    enable_without_supply(3);
+    restore_supply("bias_ok before the count");
     after_edges(6);
     expect_outputs("count running", 3'b100);
     drop_en("en falls during the count");
 
-    mid_cycle();
-    en = 1'b1;
-    after_edges(3);
-    mid_cycle();
-    bias_ok = 1'b1;
+    enable_without_supply(3);
+    restore_supply("bias_ok before release");
     after_edges(10);
     expect_outputs("released", 3'b110);
     drop_en("en falls between release_gate and ready");
@@ -162,15 +198,15 @@ module wake_seq_tb;
     wake("wake before en falls after ready", 1);
     drop_en("en falls after ready");
 
-    // bias_ok falling after release
+    // bias_ok falling after release, as the model's bias falls with the supply
     wake("wake before bias_ok falls", 2);
     mid_cycle();
-    bias_ok = 1'b0;
+    supply_ok = 1'b0;
+    expect_bias_ok("supply lost after ready, bias_ok", 1'b0);
     #1 expect_outputs("bias_ok falls after ready, at once", 3'b100);
     after_edges(4);
     expect_outputs("bias_ok low, bias_en held", 3'b100);
-    mid_cycle();
-    bias_ok = 1'b1;
+    restore_supply("supply back, bias_ok");
     expect_run("bias_ok returns", 14, 1, 10, 14);
 
     mid_cycle();
@@ -178,22 +214,21 @@ module wake_seq_tb;
     after_edges(2);
     expect_outputs("before bias_ok falls between release_gate and ready", 3'b111);
     power_down();
-    mid_cycle();
-    en = 1'b1;
-    after_edges(3);
-    mid_cycle();
-    bias_ok = 1'b1;
+    enable_without_supply(3);
+    restore_supply("bias_ok before release again");
     after_edges(10);
     expect_outputs("released again", 3'b110);
     mid_cycle();
-    bias_ok = 1'b0;
+    supply_ok = 1'b0;
+    expect_bias_ok("supply lost after release, bias_ok", 1'b0);
     #1 expect_outputs("bias_ok falls between release_gate and ready, at once", 3'b100);
     after_edges(3);
     expect_outputs("bias_ok low after release, held", 3'b100);
     power_down();
 
-    // bias_ok never rising
+    // bias_ok never rising, the supply out throughout
     mid_cycle();
+    supply_ok = 1'b0;
     en = 1'b1;
     expect_run("bias_ok never rises", 40, 2, NEVER, NEVER);
     power_down();
@@ -210,12 +245,25 @@ module wake_seq_tb;
     #(PERIOD / 2) en = 1'b0;
     expect_run("high glitch across an edge", 5, NEVER, NEVER, NEVER);
 
+    // A low glitch takes the model's bias down with bias_en, and bias_ok returns with it.
     wake("wake before a low glitch", 2);
     mid_cycle();
     en = 1'b0;
     #1 expect_outputs("low glitch, at once", 3'b000);
     #(PERIOD / 5) en = 1'b1;
+    expect_run("after a low glitch, bias_ok falls and returns", 16, 2, 12, 16);
+    power_down();
+
+    // A bias_ok that stays high through the glitch, which the model can't give, is forced
+    // so that the count still waits for bias_en.
+    wake("wake before a low glitch, bias_ok forced", 2);
+    force bias_ok = 1'b1;
+    mid_cycle();
+    en = 1'b0;
+    #1 expect_outputs("low glitch with bias_ok forced, at once", 3'b000);
+    #(PERIOD / 5) en = 1'b1;
     expect_run("after a low glitch, bias_ok held high", 16, 2, 12, 16);
+    release bias_ok;
     power_down();
 
     watching = 1'b0;

@@ -1,0 +1,38 @@
+model filter_ac: the transistor filter's response from a 1 kOhm source, for the model's comparison
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/wavefilter.inc
+.include $ROOT/benches/common_ss.inc
+
+Vsig sig 0 dc {vdd/2} ac 1
+Rsig sig in 1k
+xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
+.include $ROOT/benches/servo_hold.inc
+
+.control
+set num_threads=1
+save v(xdut.xbody.xbias.xint.vh) v(vddl) v(out)
+tran 10n 14.75u
+meas tran vh_settled avg v(xdut.xbody.xbias.xint.vh) from=11.75u to=14.75u
+let logic_high = v(vddl)[0]
+
+* Awake and held, with every source at one level, as in the ac bench
+alter Vhold dc = $&vh_settled
+alter Ven dc = $&logic_high
+alter @Ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
+alter Vclk dc = $&logic_high
+alter @Vclk[pulse] = [ $&logic_high $&logic_high 0 5n 5n 495n 1u ]
+alter Rhold = 1k
+alter Rint = 1k
+
+* 10 kHz, then 200 points a decade across the cutoff
+ac lin 1 10k 10k
+let g10k = db(v(out))[0]
+echo "transistor_gain_db = $&g10k"
+ac dec 200 300k 1meg
+let gn = db(v(out)) - g10k
+meas ac f3 when gn=-3.0103 fall=1
+let f3db_khz = f3/1e3
+echo "transistor_f3db_khz = $&f3db_khz"
+.endc
+.end
