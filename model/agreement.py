@@ -292,31 +292,33 @@ def model_gain(image, frequency, amplitude=0.01):
 
 def find_cutoff(gain_db, low, high, tolerance=1e-4):
     """Frequency where gain_db(f) = -3.0103, by Illinois regula falsi on log f, to a relative tolerance."""
-    errors = {low: gain_db(low) - HALF_POWER_DB, high: gain_db(high) - HALF_POWER_DB}
-    if errors[low] <= 0 or errors[high] >= 0:
+    x_low, x_high = math.log(low), math.log(high)
+    e_low, e_high = gain_db(low) - HALF_POWER_DB, gain_db(high) - HALF_POWER_DB
+    if e_low <= 0 or e_high >= 0:
         raise BenchError(f"cutoff not bracketed by {low:g} and {high:g} Hz")
     side = 0
-    for _ in range(40):
-        x_low, x_high = math.log(low), math.log(high)
-        e_low, e_high = errors[low], errors[high]
-        if side == 1:
-            e_low /= 2
-        elif side == -1:
-            e_high /= 2
-        guess = math.exp(x_low + (x_high - x_low) * e_low / (e_low - e_high))
-        error = gain_db(guess) - HALF_POWER_DB
+    for _ in range(60):
+        x = (x_low * e_high - x_high * e_low) / (e_high - e_low)
+        error = gain_db(math.exp(x)) - HALF_POWER_DB
+        if abs(error) < 1e-5:
+            return math.exp(x)
         if error > 0:
-            low, errors[guess] = guess, error
-            side = 1 if side != -1 else 0
+            x_low, e_low = x, error
+            if side == 1:
+                e_high /= 2
+            side = 1
         else:
-            high, errors[guess] = guess, error
-            side = -1 if side != 1 else 0
-        if abs(error) < 1e-5 or (high - low) / guess < tolerance:
-            return guess
+            x_high, e_high = x, error
+            if side == -1:
+                e_low /= 2
+            side = -1
+        if x_high - x_low < tolerance / 10:
+            return math.exp(x)
     raise BenchError("cutoff search did not converge")
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]:
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set; run this through signoff")
