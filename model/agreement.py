@@ -133,9 +133,26 @@ def third_order(x_minus_small, x_plus_small, x_minus_large, x_plus_large, small)
 
 
 def time_constants(gain, magnitude, phase, frequency):
-    """Sum of a stage's time constants, from its response at frequency against its gain."""
-    response = magnitude / gain * cmath.exp(1j * phase)
-    return (1 / response).imag / (2 * math.pi * frequency)
+    """Sum and product of a stage's time constants, 1/H = 1 + s sum + s^2 product, from its
+    response at frequency against its gain."""
+    inverse = 1 / (magnitude / gain * cmath.exp(1j * phase))
+    omega = 2 * math.pi * frequency
+    return inverse.imag / omega, (1 - inverse.real) / omega ** 2
+
+
+def two_poles(total, product):
+    """The larger and smaller real pole with that sum and product. Complex poles become two
+    equal poles, which keep the sum and come closest to the product; a product at or below
+    zero leaves one pole. A stage that leads its input has no such poles and stops the bench."""
+    if total <= 0:
+        raise BenchError(f"a stage leads its input (sum of time constants {total:.3g} s)")
+    if product <= 0:
+        return total, 0.0
+    discriminant = total * total - 4 * product
+    if discriminant < 0:
+        return total / 2, total / 2
+    root = math.sqrt(discriminant)
+    return (total + root) / 2, (total - root) / 2
 
 
 # simulations
@@ -236,8 +253,9 @@ STAGE_FIGURES = (["ok_delay_us", "tail_half_us", "tail_ninety_us", "cin_ff", "cf
 def model_parameters(devices, stages):
     """The model's parameters from the device and stage decks' figures."""
     r = devices["r_port"]
-    tau = {stage: time_constants(stages[f"g_{stage}"], stages[f"m1m_{stage}"], stages[f"ph1m_{stage}"], 1e6)
-           for stage in STAGES}
+    poles = {stage: two_poles(*time_constants(stages[f"g_{stage}"], stages[f"m1m_{stage}"],
+                                              stages[f"ph1m_{stage}"], 1e6))
+             for stage in STAGES}
     return {
         "G_LIS": stages["g_lis_s"],
         "G_SUB": stages["g_sub"],
@@ -249,15 +267,20 @@ def model_parameters(devices, stages):
         "CD_L2": devices["c_cd_l2"],
         "CD_C2": devices["c_cd_c2"],
         "C_DOM": devices["c_dom"],
-        "EXCESS_LIS_L1": tau["lis_s"] - r * devices["c_cd_l1"],
-        "EXCESS_LIS_C1": tau["lis_l"] - r * devices["c_cd_c1"],
-        "EXCESS_SUB": tau["sub"],
-        "EXCESS_INV": tau["inv"],
-        "EXCESS_INV_DOM": tau["invd"] - r * devices["c_dom"],
+        "NODE_LIS_L1": poles["lis_s"][0] - r * devices["c_cd_l1"],
+        "EXCESS_LIS_L1": poles["lis_s"][1],
+        "NODE_LIS_C1": poles["lis_l"][0] - r * devices["c_cd_c1"],
+        "EXCESS_LIS_C1": poles["lis_l"][1],
+        "NODE_SUB": poles["sub"][0],
+        "EXCESS_SUB": poles["sub"][1],
+        "NODE_INV": poles["inv"][0],
+        "EXCESS_INV": poles["inv"][1],
+        "NODE_INV_DOM": poles["invd"][0] - r * devices["c_dom"],
+        "EXCESS_INV_DOM": poles["invd"][1],
         "C_INPUT": stages["cin_ff"] * 1e-15,
         "C_FOLLOWER": stages["cfollower_ff"] * 1e-15,
         "G_FOLLOWER": stages["g_buf"],
-        "TAU_FOLLOWER": tau["buf"],
+        "TAU_FOLLOWER": sum(poles["buf"]),
         "SHIFT_FOLLOWER": stages["follower_shift"],
     }
 

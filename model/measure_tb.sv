@@ -15,10 +15,15 @@ module measure_tb;
   parameter real CD_L2 = 14.71e-12;
   parameter real CD_C2 = 6.09e-12;
   parameter real C_DOM = 0.6e-12;
+  parameter real NODE_LIS_L1 = 0.0;
   parameter real EXCESS_LIS_L1 = 0.0;
+  parameter real NODE_LIS_C1 = 0.0;
   parameter real EXCESS_LIS_C1 = 0.0;
+  parameter real NODE_SUB = 0.0;
   parameter real EXCESS_SUB = 0.0;
+  parameter real NODE_INV = 0.0;
   parameter real EXCESS_INV = 0.0;
+  parameter real NODE_INV_DOM = 0.0;
   parameter real EXCESS_INV_DOM = 0.0;
   parameter real C_INPUT = 0.0;
   parameter real C_FOLLOWER = 0.0;
@@ -43,8 +48,10 @@ module measure_tb;
   wavefilter #(
       .STEP(STEP), .VMID(VMID), .G_LIS(G_LIS), .G_SUB(G_SUB), .G_INV(G_INV), .K3(K3),
       .R_PORT(R_PORT), .CD_L1(CD_L1), .CD_C1(CD_C1), .CD_L2(CD_L2), .CD_C2(CD_C2),
-      .C_DOM(C_DOM), .EXCESS_LIS_L1(EXCESS_LIS_L1), .EXCESS_LIS_C1(EXCESS_LIS_C1),
-      .EXCESS_SUB(EXCESS_SUB), .EXCESS_INV(EXCESS_INV), .EXCESS_INV_DOM(EXCESS_INV_DOM),
+      .C_DOM(C_DOM), .NODE_LIS_L1(NODE_LIS_L1), .EXCESS_LIS_L1(EXCESS_LIS_L1),
+      .NODE_LIS_C1(NODE_LIS_C1), .EXCESS_LIS_C1(EXCESS_LIS_C1), .NODE_SUB(NODE_SUB),
+      .EXCESS_SUB(EXCESS_SUB), .NODE_INV(NODE_INV), .EXCESS_INV(EXCESS_INV),
+      .NODE_INV_DOM(NODE_INV_DOM), .EXCESS_INV_DOM(EXCESS_INV_DOM),
       .C_INPUT(C_INPUT), .C_FOLLOWER(C_FOLLOWER), .G_FOLLOWER(G_FOLLOWER),
       .TAU_FOLLOWER(TAU_FOLLOWER), .SHIFT_FOLLOWER(SHIFT_FOLLOWER)
   ) dut (

@@ -10,8 +10,9 @@ from pathlib import Path
 import agreement
 
 PARAMETERS = ["G_LIS", "G_SUB", "G_INV", "K3", "R_PORT", "CD_L1", "CD_C1", "CD_L2", "CD_C2", "C_DOM",
-              "EXCESS_LIS_L1", "EXCESS_LIS_C1", "EXCESS_SUB", "EXCESS_INV", "EXCESS_INV_DOM", "C_INPUT",
-              "C_FOLLOWER", "G_FOLLOWER", "TAU_FOLLOWER", "SHIFT_FOLLOWER"]
+              "NODE_LIS_L1", "EXCESS_LIS_L1", "NODE_LIS_C1", "EXCESS_LIS_C1", "NODE_SUB", "EXCESS_SUB",
+              "NODE_INV", "EXCESS_INV", "NODE_INV_DOM", "EXCESS_INV_DOM", "C_INPUT", "C_FOLLOWER",
+              "G_FOLLOWER", "TAU_FOLLOWER", "SHIFT_FOLLOWER"]
 CROSSING_FIGURES = ["model_f3db_khz", "transistor_f3db_khz", "fc_err_pct", "model_atten_2mhz_db", "model_gain_db"]
 
 

@@ -3,13 +3,16 @@
 // whose time constant is the sum of the stage's own, so the loops keep their excess delay.
 `timescale 1ns / 1ps
 
-// One VDTA stage: x = g (p - n - k3 (p - n)^3) / (1 + s tau)
-// The input is held over each step, which delays it by half a step, so the pole is set
-// half a step shorter than tau to keep the sum of time constants exact.
+// One VDTA stage: x = g (p - n - k3 (p - n)^3) / ((1 + s excess) (1 + s tau))
+// tau is the output node's pole and excess the rest of the stage (z node, mirrors). Each
+// step holds the stage's input, which delays it by half a step, while the output pole is
+// fed the excess pole's new value, which advances it by half a step. A stage with no excess
+// pole gets its output pole half a step shorter instead.
 module wave_stage #(
     parameter real G = 1.0,
     parameter real K3 = 0.0,
     parameter real TAU = 1.0e-9,
+    parameter real EXCESS = 0.0,
     parameter real STEP = 1.0e-10
 ) (
     input logic tick,
@@ -19,18 +22,21 @@ module wave_stage #(
     output real x
 );
 
-  localparam real POLE = (TAU > STEP / 2) ? TAU - STEP / 2 : 0.0;
+  localparam real POLE = (EXCESS > 0.0) ? TAU : ((TAU > STEP / 2) ? TAU - STEP / 2 : 0.0);
   localparam real DECAY = (POLE > 0.0) ? $exp(-STEP / POLE) : 0.0;
+  localparam real DECAY_EXCESS = (EXCESS > 0.0) ? $exp(-STEP / EXCESS) : 0.0;
 
   real difference;
   real drive;
+  real lead = 0.0;
 
   initial x = 0.0;
 
   always @(posedge tick) begin
     difference = p - n;
     drive = G * bias * (difference - K3 * difference * difference * difference);
-    x <= drive + (x - drive) * DECAY;
+    lead = drive + (lead - drive) * DECAY_EXCESS;
+    x <= lead + (x - lead) * DECAY;
   end
 
 endmodule
@@ -45,6 +51,9 @@ module wave_l1_model #(
     parameter real TAU_LIS = 1.0e-7,
     parameter real TAU_INV = 1.0e-8,
     parameter real TAU_SUB = 1.0e-9,
+    parameter real EXCESS_LIS = 0.0,
+    parameter real EXCESS_INV = 0.0,
+    parameter real EXCESS_SUB = 0.0,
     parameter real STEP = 1.0e-10
 ) (
     input logic tick,
@@ -59,10 +68,10 @@ module wave_l1_model #(
   real no_bias = 0.0;
   real zero = 0.0;
 
-  wave_stage #(G_LIS, K3, TAU_LIS, STEP) lis (tick, bias, a, b, x1);
-  wave_stage #(G_INV, K3, TAU_INV, STEP) inverter (tick, bias, zero, b, bi);
-  wave_stage #(G_SUB, K3, TAU_SUB, STEP) sum (tick, bias, x1, bi, fwd);
-  wave_stage #(G_SUB, K3, TAU_SUB, STEP) reflected (tick, no_bias, a, x1, refl);
+  wave_stage #(G_LIS, K3, TAU_LIS, EXCESS_LIS, STEP) lis (tick, bias, a, b, x1);
+  wave_stage #(G_INV, K3, TAU_INV, EXCESS_INV, STEP) inverter (tick, bias, zero, b, bi);
+  wave_stage #(G_SUB, K3, TAU_SUB, EXCESS_SUB, STEP) sum (tick, bias, x1, bi, fwd);
+  wave_stage #(G_SUB, K3, TAU_SUB, EXCESS_SUB, STEP) reflected (tick, no_bias, a, x1, refl);
 
 endmodule
 
@@ -75,6 +84,9 @@ module wave_c1_model #(
     parameter real TAU_LIS = 1.0e-7,
     parameter real TAU_INV = 1.0e-9,
     parameter real TAU_SUB = 1.0e-9,
+    parameter real EXCESS_LIS = 0.0,
+    parameter real EXCESS_INV = 0.0,
+    parameter real EXCESS_SUB = 0.0,
     parameter real STEP = 1.0e-10
 ) (
     input logic tick,
@@ -88,10 +100,10 @@ module wave_c1_model #(
   real bn, y1;
   real zero = 0.0;
 
-  wave_stage #(G_INV, K3, TAU_INV, STEP) inverter (tick, bias, zero, b, bn);
-  wave_stage #(G_LIS, K3, TAU_LIS, STEP) lis (tick, bias, a, bn, y1);
-  wave_stage #(G_SUB, K3, TAU_SUB, STEP) reflected (tick, bias, y1, a, refl);
-  wave_stage #(G_SUB, K3, TAU_SUB, STEP) transmitted (tick, bias, y1, b, fwd);
+  wave_stage #(G_INV, K3, TAU_INV, EXCESS_INV, STEP) inverter (tick, bias, zero, b, bn);
+  wave_stage #(G_LIS, K3, TAU_LIS, EXCESS_LIS, STEP) lis (tick, bias, a, bn, y1);
+  wave_stage #(G_SUB, K3, TAU_SUB, EXCESS_SUB, STEP) reflected (tick, bias, y1, a, refl);
+  wave_stage #(G_SUB, K3, TAU_SUB, EXCESS_SUB, STEP) transmitted (tick, bias, y1, b, fwd);
 
 endmodule
 
@@ -104,6 +116,9 @@ module wave_l2_model #(
     parameter real TAU_LIS = 1.0e-7,
     parameter real TAU_INV = 1.0e-8,
     parameter real TAU_SUB = 1.0e-9,
+    parameter real EXCESS_LIS = 0.0,
+    parameter real EXCESS_INV = 0.0,
+    parameter real EXCESS_SUB = 0.0,
     parameter real STEP = 1.0e-10
 ) (
     input logic tick,
@@ -117,10 +132,10 @@ module wave_l2_model #(
   real x2, bi;
   real zero = 0.0;
 
-  wave_stage #(G_LIS, K3, TAU_LIS, STEP) lis (tick, bias, a, b, x2);
-  wave_stage #(G_SUB, K3, TAU_SUB, STEP) reflected (tick, bias, a, x2, refl);
-  wave_stage #(G_INV, K3, TAU_INV, STEP) inverter (tick, bias, zero, b, bi);
-  wave_stage #(G_SUB, K3, TAU_SUB, STEP) sum (tick, bias, x2, bi, fwd);
+  wave_stage #(G_LIS, K3, TAU_LIS, EXCESS_LIS, STEP) lis (tick, bias, a, b, x2);
+  wave_stage #(G_SUB, K3, TAU_SUB, EXCESS_SUB, STEP) reflected (tick, bias, a, x2, refl);
+  wave_stage #(G_INV, K3, TAU_INV, EXCESS_INV, STEP) inverter (tick, bias, zero, b, bi);
+  wave_stage #(G_SUB, K3, TAU_SUB, EXCESS_SUB, STEP) sum (tick, bias, x2, bi, fwd);
 
 endmodule
 
@@ -131,6 +146,8 @@ module wave_c2_model #(
     parameter real K3 = 0.0,
     parameter real TAU_LIS = 1.0e-7,
     parameter real TAU_SUB = 1.0e-9,
+    parameter real EXCESS_LIS = 0.0,
+    parameter real EXCESS_SUB = 0.0,
     parameter real STEP = 1.0e-10
 ) (
     input logic tick,
@@ -142,8 +159,8 @@ module wave_c2_model #(
 
   real zero = 0.0;
 
-  wave_stage #(G_LIS, K3, TAU_LIS, STEP) lis (tick, bias, a, zero, fwd);
-  wave_stage #(G_SUB, K3, TAU_SUB, STEP) reflected (tick, bias, fwd, a, refl);
+  wave_stage #(G_LIS, K3, TAU_LIS, EXCESS_LIS, STEP) lis (tick, bias, a, zero, fwd);
+  wave_stage #(G_SUB, K3, TAU_SUB, EXCESS_SUB, STEP) reflected (tick, bias, fwd, a, refl);
 
 endmodule
 
@@ -168,12 +185,18 @@ module wavefilter #(
     parameter real CD_C2 = 6.09e-12,
     parameter real C_DOM = 0.6e-12,
 
-    // Time constants that each stage adds beyond R Cd, with two VDTA inputs on its output,
-    // and the input capacitance of one VDTA input and of the follower
+    // Poles of each stage type beyond R Cd, with two VDTA inputs on its output: the output
+    // node's own (NODE) and the rest of the stage (EXCESS), and the input capacitance of one
+    // VDTA input and of the follower
+    parameter real NODE_LIS_L1 = 0.0,
     parameter real EXCESS_LIS_L1 = 0.0,
+    parameter real NODE_LIS_C1 = 0.0,
     parameter real EXCESS_LIS_C1 = 0.0,
+    parameter real NODE_SUB = 0.0,
     parameter real EXCESS_SUB = 0.0,
+    parameter real NODE_INV = 0.0,
     parameter real EXCESS_INV = 0.0,
+    parameter real NODE_INV_DOM = 0.0,
     parameter real EXCESS_INV_DOM = 0.0,
     parameter real C_INPUT = 0.0,
     parameter real C_FOLLOWER = 0.0,
@@ -201,16 +224,16 @@ module wavefilter #(
     output logic bias_ok
 );
 
-  // Time constants, each from its Cd or MIM, the stage's excess, and its load against the
-  // two inputs that the stage deck gave it
+  // Output poles, each from its Cd or MIM, the node's own, and its load against the two
+  // inputs that the stage deck gave it
   localparam real LOAD = R_PORT * C_INPUT;
-  localparam real TAU_L1 = R_PORT * CD_L1 + EXCESS_LIS_L1;
-  localparam real TAU_C1 = R_PORT * CD_C1 + EXCESS_LIS_C1;
-  localparam real TAU_L2 = R_PORT * CD_L2 + EXCESS_LIS_C1;
-  localparam real TAU_C2 = R_PORT * CD_C2 + EXCESS_LIS_L1 - LOAD + R_PORT * C_FOLLOWER;
-  localparam real TAU_DOM = R_PORT * C_DOM + EXCESS_INV_DOM - LOAD;
-  localparam real TAU_INV = EXCESS_INV - LOAD;
-  localparam real TAU_SUB = EXCESS_SUB;
+  localparam real TAU_L1 = R_PORT * CD_L1 + NODE_LIS_L1;
+  localparam real TAU_C1 = R_PORT * CD_C1 + NODE_LIS_C1;
+  localparam real TAU_L2 = R_PORT * CD_L2 + NODE_LIS_C1;
+  localparam real TAU_C2 = R_PORT * CD_C2 + NODE_LIS_L1 - LOAD + R_PORT * C_FOLLOWER;
+  localparam real TAU_DOM = R_PORT * C_DOM + NODE_INV_DOM - LOAD;
+  localparam real TAU_INV = NODE_INV - LOAD;
+  localparam real TAU_SUB = NODE_SUB;
 
   localparam real SECONDS = 1.0e-9;
 
@@ -259,13 +282,14 @@ module wavefilter #(
   // wave equivalents joined by cross-cascade
   always @(posedge tick) input_wave <= in - VMID;
 
-  wave_l1_model #(G_LIS, G_SUB, G_INV, K3, TAU_L1, TAU_DOM, TAU_SUB, STEP) l1 (
-      tick, bias, input_wave, r1, f1, r0);
-  wave_c1_model #(G_LIS, G_SUB, G_INV, K3, TAU_C1, TAU_INV, TAU_SUB, STEP) c1 (
-      tick, bias, f1, r2, f2, r1);
-  wave_l2_model #(G_LIS, G_SUB, G_INV, K3, TAU_L2, TAU_DOM, TAU_SUB, STEP) l2 (
-      tick, bias, f2, r3, f3, r2);
-  wave_c2_model #(G_LIS, G_SUB, K3, TAU_C2, TAU_SUB, STEP) c2 (tick, bias, f3, f4, r3);
+  wave_l1_model #(G_LIS, G_SUB, G_INV, K3, TAU_L1, TAU_DOM, TAU_SUB, EXCESS_LIS_L1,
+                  EXCESS_INV_DOM, EXCESS_SUB, STEP) l1 (tick, bias, input_wave, r1, f1, r0);
+  wave_c1_model #(G_LIS, G_SUB, G_INV, K3, TAU_C1, TAU_INV, TAU_SUB, EXCESS_LIS_C1,
+                  EXCESS_INV, EXCESS_SUB, STEP) c1 (tick, bias, f1, r2, f2, r1);
+  wave_l2_model #(G_LIS, G_SUB, G_INV, K3, TAU_L2, TAU_DOM, TAU_SUB, EXCESS_LIS_C1,
+                  EXCESS_INV_DOM, EXCESS_SUB, STEP) l2 (tick, bias, f2, r3, f3, r2);
+  wave_c2_model #(G_LIS, G_SUB, K3, TAU_C2, TAU_SUB, EXCESS_LIS_L1, EXCESS_SUB, STEP) c2 (
+      tick, bias, f3, f4, r3);
 
   // output follower, its gate held at vmid until release
   real follower_gate;
@@ -274,7 +298,7 @@ module wavefilter #(
 
   always @(posedge tick) follower_gate <= (release_gate === 1'b1) ? f4 : 0.0;
 
-  wave_stage #(G_FOLLOWER, 0.0, TAU_FOLLOWER, STEP) buffer (
+  wave_stage #(G_FOLLOWER, 0.0, TAU_FOLLOWER, 0.0, STEP) buffer (
       tick, one, follower_gate, zero, follower);
 
   always @(posedge tick) out <= powered ? VMID + SHIFT_FOLLOWER + follower : VMID;

@@ -89,14 +89,24 @@ class Arithmetic(unittest.TestCase):
         frequency, gain = 1e6, 1.01
         w = 2 * math.pi * frequency
         response = gain / ((1 + 1j * w * 2e-9) * (1 + 1j * w * 5e-9))
-        found = agreement.time_constants(gain, abs(response), cmath.phase(response), frequency)
-        self.assertAlmostEqual(found, 7e-9, delta=1e-14)
+        total, product = agreement.time_constants(gain, abs(response), cmath.phase(response), frequency)
+        self.assertAlmostEqual(total, 7e-9, delta=1e-14)
+        self.assertAlmostEqual(product, 10e-18, delta=1e-22)
+        larger, smaller = agreement.two_poles(total, product)
+        self.assertAlmostEqual(larger, 5e-9, delta=1e-14)
+        self.assertAlmostEqual(smaller, 2e-9, delta=1e-14)
 
     def test_time_constants_of_a_lead_is_negative(self):
         frequency, gain = 1e6, 1.0
         response = gain * (1 + 1j * 2 * math.pi * frequency * 3e-9)
-        found = agreement.time_constants(gain, abs(response), cmath.phase(response), frequency)
-        self.assertAlmostEqual(found, -3e-9, delta=3e-12)
+        total, product = agreement.time_constants(gain, abs(response), cmath.phase(response), frequency)
+        self.assertAlmostEqual(total, -3e-9, delta=3e-12)
+        with self.assertRaises(agreement.BenchError):
+            agreement.two_poles(total, product)
+
+    def test_complex_poles_become_two_equal_poles(self):
+        self.assertEqual(agreement.two_poles(7e-9, 16e-18), (3.5e-9, 3.5e-9))
+        self.assertEqual(agreement.two_poles(7e-9, -1e-18), (7e-9, 0.0))
 
     def test_cutoff_of_butterworth(self):
         for cutoff in [512.3e3, 418.0e3]:
