@@ -25,12 +25,12 @@ alter @Vclk[pulse] = [ $&logic_high $&logic_high 0 5n 5n 495n 1u ]
 alter Rhold = 1k
 alter Rint = 1k
 
-* 10 kHz, then 200 points a decade across the cutoff
-ac lin 1 10k 10k
-let g10k = db(v(out))[0]
+* 200 points a decade from the 10 kHz reference across the cutoff
+ac dec 200 10k 1meg
+let gdb = db(v(out))
+let g10k = gdb[0]
 echo "transistor_gain_db = $&g10k"
-ac dec 200 300k 1meg
-let gn = db(v(out)) - g10k
+let gn = gdb - g10k
 meas ac f3 when gn=-3.0103 fall=1
 let f3db_khz = f3/1e3
 echo "transistor_f3db_khz = $&f3db_khz"
