@@ -299,9 +299,9 @@ def compile_model(build_dir, parameters, step=STEP):
     return image
 
 
-def run_model(image, frequency, amplitude, cycles, harmonics=1, settle=10e-6):
+def run_model(image, frequency, amplitude, cycles, harmonics=1, settle=10e-6, decimate=1):
     command = ["vvp", "-n", str(image), f"+frequency={frequency!r}", f"+amplitude={amplitude!r}",
-               f"+settle={settle!r}", f"+cycles={cycles}", f"+harmonics={harmonics}"]
+               f"+settle={settle!r}", f"+cycles={cycles}", f"+harmonics={harmonics}", f"+decimate={decimate}"]
     result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
     if result.returncode != 0:
         raise BenchError("vvp failed:\n" + result.stdout + result.stderr)

@@ -37,6 +37,8 @@ module measure_tb;
 
   real frequency, amplitude, settle, stop;
   int cycles, harmonics;
+  int decimate = 1;
+  int ticks = 0;
   real in, out;
   logic bias_ok;
 
@@ -72,6 +74,10 @@ module measure_tb;
       $display("error: usage +frequency=HZ +amplitude=V +settle=S +cycles=N +harmonics=K");
       $fatal(1);
     end
+    if ($value$plusargs("decimate=%d", decimate) && decimate < 1) begin
+      $display("error: +decimate must be at least 1");
+      $fatal(1);
+    end
     for (int k = 1; k <= harmonics; k++) begin
       in_phase[k] = 0.0;
       quadrature[k] = 0.0;
@@ -80,11 +86,12 @@ module measure_tb;
     in = VMID;
   end
 
-  // drive and correlation, one sample a step
+  // drive and correlation, one sample every decimate steps
   always @(posedge dut.tick) begin
     now = $realtime * SECONDS;
     in <= VMID + amplitude * $sin(TWO_PI * frequency * now);
-    if (now >= settle && now < stop) begin
+    ticks++;
+    if (now >= settle && now < stop && ticks % decimate == 0) begin
       level = out - VMID - dut.SHIFT_FOLLOWER;
       for (int k = 1; k <= harmonics; k++) begin
         angle = TWO_PI * k * frequency * now;

@@ -13,6 +13,9 @@ PARAMETERS = ["G_LIS", "G_SUB", "G_INV", "K3", "R_PORT", "CD_L1", "CD_C1", "CD_L
               "NODE_LIS_L1", "EXCESS_LIS_L1", "NODE_LIS_C1", "EXCESS_LIS_C1", "NODE_SUB", "EXCESS_SUB",
               "NODE_INV", "EXCESS_INV", "NODE_INV_DOM", "EXCESS_INV_DOM", "C_INPUT", "C_FOLLOWER",
               "G_FOLLOWER", "TAU_FOLLOWER", "SHIFT_FOLLOWER"]
+# Harmonics are correlated every 25 steps (5 ns), which is an exact number of samples in a
+# period of every frequency below.
+DECIMATE = 25
 CROSSING_FIGURES = ["model_f3db_khz", "transistor_f3db_khz", "fc_err_pct", "model_atten_2mhz_db", "model_gain_db"]
 
 
@@ -40,13 +43,14 @@ def thd_table(image, amplitudes, frequencies):
     for amplitude in amplitudes:
         row = []
         for frequency in frequencies:
-            harmonics = agreement.run_model(image, frequency, amplitude, cycles_for(frequency), harmonics=9)
+            harmonics = agreement.run_model(image, frequency, amplitude, cycles_for(frequency), harmonics=9,
+                                           decimate=DECIMATE)
             row.append(f"{thd_db(harmonics):.2f}")
         print(f"| {amplitude * 1e3:g} | " + " | ".join(row) + " |")
 
 
 def spectrum_table(image, frequency, amplitude, cycles, harmonics):
-    result = agreement.run_model(image, frequency, amplitude, cycles, harmonics=harmonics)
+    result = agreement.run_model(image, frequency, amplitude, cycles, harmonics=harmonics, decimate=DECIMATE)
     fundamental = result[0][0]
     print(f"Output spectrum of the model, {amplitude * 1e3:g} mV peak at {frequency / 1e3:g} kHz, "
           f"{cycles} cycles after 10 us")
