@@ -1,7 +1,6 @@
 model stages: one loaded stage of each type and the output follower, on the servo's bias
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/benches/tail_load.inc
 .include $ROOT/spice/wave_sub.spice
 .include $ROOT/spice/wave_lis.spice
 .include $ROOT/spice/cgm_bias.spice
@@ -18,14 +17,16 @@ vck cks 0 dc 0 pulse(0 {vdd} 1.5u 5n 5n 495n 1u)
 rck cks ck 50
 vhigh high 0 {vdd}
 
-* bias and servo with the filter's tail units, as in the gmr bench
+* Bias and servo as in the gmr bench. The 16 VDTAs below put 128 tail units on nb, which
+* stand in for the filter's 104, so the bias wakes up against about the load it has in the
+* filter. One more unit senses the tail current.
 xbias vdd 0 vmid pd ck nb ok vgn cgm_bias
 cpd pd 0 20f
 cck ck 0 20f
 cok ok 0 10f
 vtd tds 0 {vdd/2-0.75}
 vtm tds td 0
-xload td nb 0 tail_load
+xunit td nb 0 0 sg13_hv_nmos w=1.08u l=4u ng=1
 cnb nb 0 200f
 
 * differential drive around vmid

@@ -1,6 +1,7 @@
-// Real-number model of the wave filter, one module per wave equivalent, updated at a fixed step.
-// Waves are voltages against vmid. Each stage drives its port resistor through a single pole
-// whose time constant is the sum of the stage's own, so the loops keep their excess delay.
+// Real-number model of the wave filter, one module per wave equivalent with its waves as
+// real ports, all updated at a fixed step. Waves are voltages against vmid. Each stage has
+// its gain, its output pole and one more pole for the rest of its delay, so the delay-free
+// loops keep the excess phase that the transistors give them.
 `timescale 1ns / 1ps
 
 // One VDTA stage: x = g (p - n - k3 (p - n)^3) / ((1 + s excess) (1 + s tau))
