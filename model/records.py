@@ -16,7 +16,8 @@ PARAMETERS = ["G_LIS", "G_SUB", "G_INV", "K3", "R_PORT", "CD_L1", "CD_C1", "CD_L
 # Harmonics are correlated every 25 steps (5 ns), which is an exact number of samples in a
 # period of every frequency below.
 DECIMATE = 25
-CROSSING_FIGURES = ["model_f3db_khz", "transistor_f3db_khz", "fc_err_pct", "model_atten_2mhz_db", "model_gain_db"]
+CROSSING_FIGURES = ["model_f3db_khz", "transistor_f3db_khz", "fc_err_pct", "model_atten_2mhz_db", "model_gain_db",
+                    "transistor_gain_db"]
 
 
 def bench_parameters(log_text):
@@ -63,15 +64,16 @@ def spectrum_table(image, frequency, amplitude, cycles, harmonics):
 
 
 def crossing_table(logs):
-    print("| crossing | model cutoff (kHz) | transistor cutoff (kHz) | fc_err_pct | model at 2 MHz (dB) | model gain (dB) |")
-    print("|---|---|---|---|---|---|")
+    print("| crossing | model cutoff (kHz) | transistor cutoff (kHz) | fc_err_pct | model at 2 MHz (dB) "
+          "| model gain (dB) | transistor gain (dB) |")
+    print("|---" * 7 + "|")
     failed = False
     for name, path in logs:
         try:
             figures = agreement.parse_figures(Path(path).read_text(), CROSSING_FIGURES)
             print(f"| {name} | " + " | ".join(f"{figures[key]:.3f}" for key in CROSSING_FIGURES) + " |")
         except (agreement.BenchError, OSError) as error:
-            print(f"| {name} | failed: {error} | | | | |")
+            print(f"| {name} | failed: {error} |" + " |" * 5)
             failed = True
     return not failed
 
