@@ -207,13 +207,13 @@ module wavefilter #(
     parameter real TAU_FOLLOWER = 0.0,
     parameter real SHIFT_FOLLOWER = 0.0,
 
-    // Wake-up, from the model bench's stage deck at tt (deck of f3e3d7c): the tails reached
-    // half of their final current 0.874 us and 90% 1.359 us after the power-down release,
+    // Wake-up, from the model bench's stage deck at tt (deck of 3159caa): the tails reached
+    // half of their final current 0.590 us and 90% 0.866 us after the power-down release,
     // which WAKE_DEAD + WAKE_TAU ln 2 and WAKE_DEAD + WAKE_TAU ln 10 reproduce. bias_ok rose
     // 39 ns after the release, long before the tails, because its comparator watches the bias
     // core. It falls 7.5 ns after the filter's power-down input (wake bench, design notes).
-    parameter real WAKE_DEAD = 0.665e-6,
-    parameter real WAKE_TAU = 0.301e-6,
+    parameter real WAKE_DEAD = 0.471e-6,
+    parameter real WAKE_TAU = 0.172e-6,
     parameter real OK_DELAY = 39.0e-9,
     parameter real OK_FALL = 7.5e-9
 ) (
