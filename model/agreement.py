@@ -379,10 +379,12 @@ def main():
 
     # the transistors at the same corner
     transistor = run_deck(run_dir, "filter_ac", bench_deck(ROOT / "model" / "filter_ac.sp", header, netlist),
-                          ["transistor_f3db_khz", "transistor_gain_db"], minutes=25)
+                          ["transistor_f3db_khz", "transistor_gain_db", "transistor_g_sub", "transistor_g_lis"],
+                          minutes=25)
     fc = transistor["transistor_f3db_khz"]
     print(f"transistor_f3db_khz = {fc:.3f}")
-    print(f"transistor_gain_db = {transistor['transistor_gain_db']:.4f}")
+    for name in ["transistor_gain_db", "transistor_g_sub", "transistor_g_lis"]:
+        print(f"{name} = {transistor[name]:.5f}")
     print(f"fc_err_pct = {100 * abs(model_fc / 1e3 - fc) / fc:.3f}")
 
 
