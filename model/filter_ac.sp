@@ -12,7 +12,7 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 .control
 set num_threads=1
 save v(xdut.xbody.xbias.xint.vh) v(vddl) v(out)
-save v(xdut.xbody.xc1.y1) v(xdut.xbody.r2) v(xdut.xbody.f2) v(xdut.xbody.f3) v(xdut.xbody.f4)
+save v(xdut.xbody.xc1.y1) v(xdut.r2) v(xdut.xbody.f2) v(xdut.xbody.f3) v(xdut.xbody.f4)
 tran 10n 14.75u
 meas tran vh_settled avg v(xdut.xbody.xbias.xint.vh) from=11.75u to=14.75u
 let logic_high = v(vddl)[0]
@@ -37,7 +37,7 @@ let f3db_khz = f3/1e3
 echo "transistor_f3db_khz = $&f3db_khz"
 
 * gains of two stages in place at 10 kHz, C1's transmitted wave and C2's integrator
-let g_sub_in_filter = mag(v(xdut.xbody.f2)/(v(xdut.xbody.xc1.y1) - v(xdut.xbody.r2)))
+let g_sub_in_filter = mag(v(xdut.xbody.f2)/(v(xdut.xbody.xc1.y1) - v(xdut.r2)))
 let g_lis_in_filter = mag(v(xdut.xbody.f4)/v(xdut.xbody.f3))
 let transistor_g_sub = g_sub_in_filter[0]
 let transistor_g_lis = g_lis_in_filter[0]
