@@ -806,3 +806,45 @@ first runs were design runs on patched copies of f23f8a9, one corner each.
      - The settling count compares with the ready count instead of the wait count, so
        release_gate rises four clock cycles early.
      - seq_bench: 25 failures, each a release_gate that rose early.
+
+Real-number model
+-----------------
+
+model/wavefilter.sv integrates the wave equations of the four equivalents at a 0.2 ns step.
+Each VDTA stage is its gain g, a third-order term and two poles: the output node's (R Cd at
+an integrator, R times the MIM at a loop's inverter, R times the node's own capacitance
+elsewhere) and one more for the rest of the stage, the z node and the mirrors. The model
+bench (model/agreement.py) takes every parameter from simulations at the corner: a deck of
+the port resistor and the three MIM sizes, whose geometries it reads from the wave blocks'
+netlists, and a stage deck with one loaded stage of each type and the output follower on the
+servo's own bias. The stage deck gives g, the two poles from each stage's response at 1 MHz,
+the input capacitance of a VDTA and of the follower, and k3 from a +-100 mV DC sweep. The
+bench then runs the model in Icarus and the transistor filter's ac response, and compares
+the two cutoffs.
+
+A first cut gave each stage a single pole, fitted at 1 MHz. It took 0.6% too much from each
+lossy integrator at 500 kHz, and the model's cutoff was 487.2 kHz against 497.8 kHz for the
+transistors at tt. With the second pole it read 498.5 kHz. The first stage deck also loaded
+nb with 232 tail units, and at fast_hot its servo had not settled when the stages were
+measured at 14.75 us (g = 1.0022), which put the model 1.0% off. The deck now carries 128
+units, against 104 in the filter.
+
+In the design runs of 72407a5 the model's cutoff was 498.66, 418.86 and 600.40 kHz against
+497.77, 418.20 and 598.23 kHz from the transistors (fc_err_pct 0.18, 0.16 and 0.36 at tt,
+slow_cold and fast_hot), and each run took about 5 minutes (1.6 for the stage deck, 2.4 for
+the transistor ac). A step of 0.1 or 0.4 ns moved the tt cutoff by 0.003 kHz. Most of the
+error left at fast_hot comes from the stages' gain, which reads lower in the filter than in
+the stage deck at the hot corners (0.99871 against 0.99965 at fast_hot, 0.99923 against
+0.99949 at tt, both taken in place by the bench). The cause was not found. The model uses the
+schematic stage's figures for L1, whose layout the filter simulates, and one k3 for every
+stage.
+
+The model's wake-up follows the transistors' stage deck at tt: the tails reach half their
+current 0.59 us after the power-down release and 90% at 0.87 us, and bias_ok rises 39 ns
+after the release. bias_ok therefore reports the bias core's start, not the tails at half
+their final current, which the wake-up plan assumed. The sequencer's testbench now takes
+bias_ok from the model, and a supply_ok input of the model takes the bias down as a supply
+loss would.
+
+The records too long for CI run the model from the parameters of one model bench run (make
+model-thd, model-spectrum and model-crossings); their results are in the datasheet.
