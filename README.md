@@ -81,10 +81,14 @@ missed: THD is -37.7 dB with fast transistors, slow passives and -40 C, the bias
 takes 13.1 us with slow transistors, fast passives and 125 C, and the drawn L1 alone reads
 1663.9 kHz with slow transistors, fast passives and -40 C. All three are on the pending list.
 
-Not yet built: the real-number model, the sequencer's routed flow, the three planted faults
-in circuits and logic (the layout fault is built), the cutoff trim, the high-pass output and
-the servo's lock detector. The noise is a .noise estimate with the servo's sampled node held
-at its settled level, so the sampler's own noise is not in it.
+Not yet built: the cutoff trim, the high-pass output and the servo's lock detector. The
+500 kHz line of the servo's divided clock is about 49 dB below the signal at tt, short of the
+60 dB asked of every clock line, and stands on the pending list. The noise is a .noise
+estimate with the servo's sampled node held at its settled level, so the sampler's own noise
+is not in it.
+
+The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the electrical
+characteristics over the corners, the wake-up timing and the main curves.
 
 ## Using it
 
@@ -97,6 +101,15 @@ The second is the test command that CI runs. It builds from source, runs the pro
 tests, then `signoff run` on every configuration in signoff/, and prints the open items:
 
     make test
+
+Other targets make the records that are too long for CI, and the datasheet's parts:
+
+| Target | Makes |
+|---|---|
+| make model-thd, model-spectrum | THD of the real-number model against amplitude and frequency, and its long output spectrum, from the parameters of one model bench run at tt |
+| make model-crossings | the model's and the transistors' cutoff at the five crossings of the specification's ranges |
+| make seq-flow | the sequencer through the stock OpenROAD flow, under build/seq_flow |
+| make datasheet plots RUN=... RUN_NAME=... | the datasheet's table of electrical characteristics and its plots, from the run folders of a signoff run |
 
 The project needs `signoff`, the machine's sign-off command, and the tools that it drives
 (ngspice with the kit's models, xschem, Icarus Verilog, Magic, KLayout with its Python module, Yosys,
