@@ -329,3 +329,50 @@ Drawing the L1 equivalent, extracting it and simulating it in the filter found t
      - row l1_transmission on the extracted layout: 1342.75, 1124.79 and 1617.43 kHz at
        tt, slow_cold and fast_hot (full run of 03663e2); l1_ac at the five crossings
        (design runs of f90d8e5).
+
+Model, sequencer flow and datasheet
+-----------------------------------
+
+Building the real-number model, the sequencer's place and route and the datasheet found
+these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - bias_ok rises 39 ns after the power-down release at tt, while the tails reach half
+       their current only at 0.59 us, so it reports the bias core's start and not the tails
+       at half their final current, as the wake-up plan has it. The sequencer's count of
+       2 + 8 cycles still puts the release well after the tails settle.
+     - moderate
+     - None yet. The lock detector, folded into bias_ok, is the fix, and stands on the
+       pending list (servo_lock).
+     - the model bench's stage deck at tt (design run of 6d81d07); the wake bench's
+       wake_events record at tt (design run for the datasheet's plot, 0.05 us after
+       bias_en).
+   * - OpenSTA skips reset-to-Q arcs by default, so the clear from en or bias_ok to the
+       sequencer's outputs was untimed, and the first setup figure (998.86 ns) was a
+       register path.
+     - minor
+     - The flow's report hook turns the arcs on, and the clear is held to a 10 ns maximum
+       delay.
+     - seq_flow: setup slack 8.846 ns on that clear (design run of d515df6).
+   * - The stages run at a lower g inside the filter than in the model's stage deck at the
+       hot corners (0.99871 against 0.99965 at fast_hot), which puts the model's cutoff
+       0.36% above the transistors' at fast_hot and 1.05% at fast transistors, fast
+       passives, 125 C and 3.0 V.
+     - minor
+     - None; the cause was not found, and the agreement is inside 3% everywhere it was run.
+     - row model_agreement at every corner; make model-crossings (design runs of 6d81d07).
+   * - The servo's divide-by-two leaves a line at 500 kHz on the output, 49.0 dB below the
+       50 kHz fundamental at tt and 46.3 dB at fast_hot, which the clock_spur row, reading
+       only 950 kHz to 1.05 MHz, does not see. Found in the thd bench's spectrum plotted for
+       the datasheet.
+     - serious
+     - Not mended yet; the path from the chopper into the filter must be found and cut, and
+       the spur row widened to every clock line. On the pending list (clock_spur_divided).
+     - thd bench, fourier of out - vmid, harmonic 10 (full CI run of 03663e2).
