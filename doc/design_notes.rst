@@ -540,6 +540,13 @@ wake_ramp, whose row is the project's own and comes after the locked ones, start
 The next slowest were wake (737 to 823 s), clock_gap (507 to 554 s), thd (431 to 463 s) and
 psrr (365 to 409 s); every ac run took 160 to 197 s.
 
+The whole of ``bash .ci/run`` on a clean clone of 6c04ec1, the first with the model bench,
+the sequencer's flow and the three planted faults, took 3616 s on 8 cores. Design runs of the
+model's records shared two cores for its last 17 minutes. The model bench took about 7
+minutes a corner, seq_flow 57 s, and the faults' reruns 373 s after every row had run.
+wake_ramp again set the end: it started 25 minutes into the filter's run and took 1539 to
+1556 s a corner. wake took 1098 to 1239 s, thd 617 to 628 s and clock_gap 523 to 609 s.
+
 Crossings
 ---------
 
@@ -781,7 +788,8 @@ Planted faults
 --------------
 
 Three faults are planted by patches under tests/faults, each aimed at a short bench. Their
-first runs were design runs on patched copies of f23f8a9, one corner each.
+first runs were design runs on patched copies of f23f8a9, one corner each, and in the full CI
+run of 6c04ec1 signoff's faults check found each one failing its row (373 s).
 
 .. list-table::
    :header-rows: 1
@@ -805,7 +813,8 @@ first runs were design runs on patched copies of f23f8a9, one corner each.
    * - early_release
      - The settling count compares with the ready count instead of the wait count, so
        release_gate rises four clock cycles early.
-     - seq_bench: 25 failures, each a release_gate that rose early.
+     - seq_bench: 25 failures, each a release_gate that rose early; 33 with the testbench
+       that runs around the model (tests/seq/run.sh on a patched copy of 8b4263e).
 
 Real-number model
 -----------------

@@ -35,7 +35,7 @@ does not depend on the clock's duty and holds its state while the clock stops.
 
 Every block is simulated as transistors. The L1 wave equivalent is drawn, and its extracted
 layout stands in the filter; the other blocks are schematics with estimated wire loads. The
-figures come from one `bash .ci/run` on a clean clone of commit 03663e2, which took 47 minutes
+figures come from one `bash .ci/run` on a clean clone of commit 6c04ec1, which took 60 minutes
 on 8 cores. Rows in bold are not met, and signoff/pending gives the reason for each.
 
 | Row | Limit | tt | slow_cold | fast_hot |
@@ -54,7 +54,10 @@ on 8 cores. Rows in bold are not met, and signoff/pending gives the reason for e
 | loop L2 to C2 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.1 |
 | servo phase margin (deg) | at least 45 | 69.1 | 53.1 | 68.2 |
 | bias start-up (us) | at most 5 | 3.42 | 4.22 | 3.22 |
+| model cutoff against the transistors (%), real-number model | at most 3 | 0.18 | 0.16 | 0.36 |
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
+| sequencer routed setup slack at slow, hold slack at fast (ns), 5% derate | at least 0 | 8.846, 0.116 | | |
+| sequencer router violations | 0 | 0 | | |
 | L1 transmission, the drawn block alone, extracted (kHz) | 1045 to 1633 | 1342.8 | 1124.8 | 1617.4 |
 | passband gain at 10 kHz, 8 mismatch samples (dB), project row | -1 to 1 | -0.70 to 0.59 | | |
 | cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 497.6 | 418.1 | 598.1 |
