@@ -856,4 +856,10 @@ bias_ok from the model, and a supply_ok input of the model takes the bias down a
 loss would.
 
 The records too long for CI run the model from the parameters of one model bench run (make
-model-thd, model-spectrum and model-crossings); their results are in the datasheet.
+model-thd, model-spectrum and model-crossings); their results are in the datasheet. At the
+crossings (make model-crossings on 1d34b5c) the agreement was 0.14 to 1.05%, the largest at
+fast transistors, fast passives, 125 C and 3.0 V, where the stages' gain gap in the filter is
+largest. At slow transistors, fast passives and 125 C the stage deck read g = 0.979 and the
+transistor filter a gain of -1.16 dB at 10 kHz with a cutoff of 570.7 kHz (591.9 kHz and
+-0.36 dB on the circuits of 2b50a35). The servo there has not settled by the 14.75 us at which
+both benches measure, which is the slow start-up at that crossing on the pending list.

@@ -219,6 +219,23 @@ periods at 50 kHz) has the third harmonic 44.1 dB and the fifth 86.4 dB below th
 and every even harmonic more than 160 dB down. The model has no clock and no noise, so the
 clock lines of the transistor spectrum below are not in it.
 
+At the five crossings of the specification's ranges (`make model-crossings` on commit 1d34b5c,
+the model bench in the crossings configuration, one run each) the model's cutoff agrees with
+the transistors' within 1.1%.
+
+| Crossing | Model cutoff (kHz) | Transistor cutoff (kHz) | Difference (%) | Model at 2 MHz (dB) | Model gain (dB) | Transistor gain (dB) |
+|---|---|---|---|---|---|---|
+| ss, bcs, -40 C, 3.0 V | 616.10 | 615.23 | 0.142 | 40.96 | -0.128 | -0.109 |
+| ss, bcs, 125 C, 3.0 V | 569.81 | 570.65 | 0.147 | 41.50 | -1.302 | -1.162 |
+| ff, wcs, -40 C, 3.6 V | 421.98 | 420.99 | 0.235 | 54.32 | 0.186 | 0.137 |
+| ff, wcs, 125 C, 3.6 V | 407.03 | 404.53 | 0.617 | 55.38 | 0.017 | -0.120 |
+| ff, bcs, 125 C, 3.0 V | 603.24 | 596.95 | 1.054 | 42.12 | 0.079 | -0.120 |
+
+At slow transistors, fast passives and 125 C both views read a gain of about -1.2 dB and a
+low cutoff. There the servo has not settled when the bench measures (its stage gain read
+0.979), because the bias start-up at that crossing is slow, which stands on the list of open
+items.
+
 ## Plots
 
 ### Response
