@@ -546,6 +546,9 @@ model's records shared two cores for its last 17 minutes. The model bench took a
 minutes a corner, seq_flow 57 s, and the faults' reruns 373 s after every row had run.
 wake_ramp again set the end: it started 25 minutes into the filter's run and took 1539 to
 1556 s a corner. wake took 1098 to 1239 s, thd 617 to 628 s and clock_gap 523 to 609 s.
+The filter's runs added up to 21,067 core-seconds (from each run folder's file times), so
+even with wake_ramp started first and the cores never idle the run would take 44 minutes on
+8 cores. Reaching 30 minutes needs about a third less simulation, not a better order.
 
 Crossings
 ---------
