@@ -4,6 +4,7 @@ l1_ac: transmission of the L1 wave equivalent, f1 over the incident wave, loaded
 .include $ROOT/build/xschem/servo_clock.spice
 .include $ROOT/build/xschem/servo_integrator.spice
 .include $ROOT/build/xschem/servo_lock.spice
+.include $ROOT/build/xschem/servo_sink.spice
 .include $ROOT/build/xschem/vdta.spice
 .include $ROOT/spice/cgm_bias.spice
 .include $ROOT/spice/wave_sub.spice

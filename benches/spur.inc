@@ -2,21 +2,30 @@
 .control
 let vo = v(out) - v(vmid)
 linearize vo
-set nfreqs=25
+set nfreqs=40
 * The fourier grid matches the 20 ns linearised step, because the default 200 points per
 * period would fold the clock's upper harmonics onto the spurs.
 set fourgridsize=1000
 fourier 50k vo
 
-* harmonics 19 to 21 of 50 kHz
+* Every line from 350 kHz to 2 MHz: the 1 MHz clock and the 500 kHz chopper phase, their
+* harmonics, and their products with the signal's first three harmonics all fall on this grid.
 let magnitude = fourier11[1]
-let spur_below_db = 20*log10(magnitude[1]/magnitude[19])
+let order = 7
+let worst = 0
+let worst_khz = 0
+while order <= 40
+  if magnitude[order] > worst
+    let worst = magnitude[order]
+    let worst_khz = order*50
+  end
+  let order = order + 1
+end
+let spur_db = 20*log10(magnitude[1]/worst)
+let spur_divided_db = 20*log10(magnitude[1]/magnitude[10])
 let spur_clock_db = 20*log10(magnitude[1]/magnitude[20])
-let spur_above_db = 20*log10(magnitude[1]/magnitude[21])
-compose spur_distances values $&spur_below_db $&spur_clock_db $&spur_above_db
-let spur_db = vecmin(spur_distances)
-echo "spur_below_db = $&spur_below_db"
+echo "spur_divided_db = $&spur_divided_db"
 echo "spur_clock_db = $&spur_clock_db"
-echo "spur_above_db = $&spur_above_db"
+echo "spur_worst_khz = $&worst_khz"
 echo "spur_db = $&spur_db"
 .endc

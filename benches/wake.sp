@@ -20,6 +20,13 @@ wrdata wake.txt v(out)
 meas tran idd avg i(Vdd) from=32u to=38u
 meas tran ipd avg i(Vdd) from=52u to=59u
 meas tran okmax max v(bias_ok) from=0 to=59u
+
+* raw ripple of out - vmid, settled with the input back at vmid
+let vo = v(out) - v(vmid)
+meas tran ripple_top max vo from=32u to=38u
+meas tran ripple_bottom min vo from=32u to=38u
+let ripple_rest_mvpp = (ripple_top - ripple_bottom)*1e3
+
 let half = vecmax(v(vddl))/2
 meas tran t_ready when v(ready)=$&half rise=1
 let idd_ua = -idd*1e6
@@ -30,6 +37,7 @@ echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 echo "bias_ok_peak_ratio = $&bias_ok_peak_ratio"
 echo "ready_us = $&ready_us"
+echo "ripple_rest_mvpp = $&ripple_rest_mvpp"
 
 * wake-up events for the datasheet
 set wr_singlescale
