@@ -12,20 +12,34 @@ va ain 0 pwl(0 0 3u 0 3.005u {vddl} 3.5u {vddl} 3.505u 0 4u 0 4.005u {vddl} 4.5u
 + 11u 0 11.005u {vddl} 14u {vddl} 14.1u 0)
 ra ain a 50
 
-* level shifter under test, loaded as a filter control net
-xdut vdd vl 0 a y yb lvlshift
+* level shifter under test, loaded as a filter control net, on a detector that serves ten
+* shifters as the macro will with both modes
+xdet vdd vl 0 present absent vddl_detect
+xdut vdd vl 0 present absent a y yb lvlshift
 cy y 0 200f
 cyb yb 0 200f
+xfan1 vdd vl 0 present absent ain yf1 ybf1 lvlshift
+xfan2 vdd vl 0 present absent ain yf2 ybf2 lvlshift
+xfan3 vdd vl 0 present absent ain yf3 ybf3 lvlshift
+xfan4 vdd vl 0 present absent ain yf4 ybf4 lvlshift
+xfan5 vdd vl 0 present absent ain yf5 ybf5 lvlshift
+xfan6 vdd vl 0 present absent ain yf6 ybf6 lvlshift
+xfan7 vdd vl 0 present absent ain yf7 ybf7 lvlshift
+xfan8 vdd vl 0 present absent ain yf8 ybf8 lvlshift
+xfan9 vdd vl 0 present absent ain yf9 ybf9 lvlshift
 
-* static current from the operating point on, input held low and high
+* static current from the operating point on, input held low and high, detector apart
 vddlow vddlow 0 {vdd}
 vddhigh vddhigh 0 {vdd}
+vdddet vdddet 0 {vdd}
 vlc vlc 0 {vddl}
-xlow vddlow vlc 0 0 ylow yblow lvlshift
-xhigh vddhigh vlc 0 vlc yhigh ybhigh lvlshift
+xdetc vdddet vlc 0 presentc absentc vddl_detect
+xlow vddlow vlc 0 presentc absentc 0 ylow yblow lvlshift
+xhigh vddhigh vlc 0 presentc absentc vlc yhigh ybhigh lvlshift
 
 * vddl pin left floating on its rail capacitance
-xfloat vdd vlf 0 vlf yf ybf lvlshift
+xdetf vdd vlf 0 presentf absentf vddl_detect
+xfloat vdd vlf 0 presentf absentf vlf yf ybf lvlshift
 cvlf vlf 0 1p
 cyf yf 0 200f
 cybf ybf 0 200f
@@ -51,15 +65,18 @@ meas tran tplh trig v(a) val=$&half_low td=4.9u rise=1 targ v(y) val=$&half_high
 meas tran tphl trig v(a) val=$&half_low td=4.9u fall=1 targ v(y) val=$&half_high td=4.9u fall=1
 meas tran i_low avg i(vddlow) from=1u to=16u
 meas tran i_high avg i(vddhigh) from=1u to=16u
+meas tran i_detect avg i(vdddet) from=1u to=16u
 meas tran y_high find v(y) at=13u
 let tplh_ns = tplh * 1e9
 let tphl_ns = tphl * 1e9
 let idd_low_na = -i_low * 1e9
 let idd_high_na = -i_high * 1e9
+let idd_detect_na = -i_detect * 1e9
 echo "tplh_ns = $&tplh_ns"
 echo "tphl_ns = $&tphl_ns"
 echo "idd_low_na = $&idd_low_na"
 echo "idd_high_na = $&idd_high_na"
+echo "idd_detect_na = $&idd_detect_na"
 
 * lvlshift with vddl absent
 meas tran y_powerup find v(y) at=1.9u

@@ -4,12 +4,13 @@
 * gate that closes the loop (r1s, r2s, r3s). The macro ties each pair; the loop bench
 * opens one pair at a time.
 .subckt wavefilter_body vdd vss vddl vmid in out clk bias_en release bias_ok r1 r1s r2 r2s r3 r3s
-* logic to vdd; the shifters force power-down without vddl
-xls_en vdd vddl vss bias_en on pd lvlshift
-xls_rel vdd vddl vss release rel relb lvlshift
+* logic to vdd; one vddl detector makes every shifter force power-down without vddl
+xdet vdd vddl vss present absent vddl_detect
+xls_en vdd vddl vss present absent bias_en on pd lvlshift
+xls_rel vdd vddl vss present absent release rel relb lvlshift
 * the clock is gated on vddl ahead of its shifter, so nothing toggles from vdd in power-down
 xgate vddl vss clk bias_en ckg clock_gate
-xls_ck vdd vddl vss ckg ckb ck lvlshift
+xls_ck vdd vddl vss present absent ckg ckb ck lvlshift
 xds_ok vddl vss ok_hv bias_ok dnshift
 
 * bias and gain servo

@@ -1,0 +1,151 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {vddl_detect: vddl-present detector shared by the level shifters} -800 -1160 0 0 0.5 0.5 {}
+T {pull-up chain from vdd} -640 -1000 0 0 0.3 0.3 {}
+T {vddl sense, discharge and keeper} -620 560 0 0 0.3 0.3 {}
+T {output inverter} 0 -1000 0 0 0.3 0.3 {}
+C {iopin.sym} -800 -920 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -800 -200 0 1 {name=p2 lab=vddl}
+C {iopin.sym} -800 500 0 1 {name=p3 lab=vss}
+C {iopin.sym} 640 100 0 0 {name=p4 lab=present}
+C {iopin.sym} 640 440 0 0 {name=p5 lab=absent}
+N -800 -920 400 -920 {lab=vdd}
+N -800 500 400 500 {lab=vss}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -840 0 0 {name=Mu0 model=sg13_hv_pmos spiceprefix=X w=0.3u l=4u ng=1}
+N -400 -870 -400 -920 {lab=vdd}
+N -390 -920 -390 0 {lab=vdd}
+N -440 -840 -460 -840 {lab=pu0}
+N -460 -840 -460 -810 {lab=pu0}
+N -460 -810 -400 -810 {lab=pu0}
+N -400 -840 -390 -840 {lab=vdd}
+N -400 -810 -400 -730 {lab=pu0}
+C {lab_wire.sym} -400 -790 3 0 {name=lw0 sig_type=std_logic lab=pu0}
+C {sg13g2_pr/cap_cpara.sym} -430 -760 1 0 {name=Cu0 model=cparasitic C=1f spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -460 -760 0 0 {name=lv0 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -700 0 0 {name=Mu1 model=sg13_hv_pmos spiceprefix=X w=0.3u l=40u ng=1}
+N -440 -700 -540 -700 {lab=vddl}
+N -400 -700 -390 -700 {lab=vdd}
+N -400 -670 -400 -590 {lab=pu1}
+C {lab_wire.sym} -400 -650 3 0 {name=lw1 sig_type=std_logic lab=pu1}
+C {sg13g2_pr/cap_cpara.sym} -430 -620 1 0 {name=Cu1 model=cparasitic C=1f spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -460 -620 0 0 {name=lv1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -560 0 0 {name=Mu2 model=sg13_hv_pmos spiceprefix=X w=0.3u l=40u ng=1}
+N -440 -560 -540 -560 {lab=vddl}
+N -400 -560 -390 -560 {lab=vdd}
+N -400 -530 -400 -450 {lab=pu2}
+C {lab_wire.sym} -400 -510 3 0 {name=lw2 sig_type=std_logic lab=pu2}
+C {sg13g2_pr/cap_cpara.sym} -430 -480 1 0 {name=Cu2 model=cparasitic C=1f spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -460 -480 0 0 {name=lv2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -420 0 0 {name=Mu3 model=sg13_hv_pmos spiceprefix=X w=0.3u l=40u ng=1}
+N -440 -420 -540 -420 {lab=vddl}
+N -400 -420 -390 -420 {lab=vdd}
+N -400 -390 -400 -310 {lab=pu3}
+C {lab_wire.sym} -400 -370 3 0 {name=lw3 sig_type=std_logic lab=pu3}
+C {sg13g2_pr/cap_cpara.sym} -430 -340 1 0 {name=Cu3 model=cparasitic C=1f spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -460 -340 0 0 {name=lv3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -280 0 0 {name=Mu4 model=sg13_hv_pmos spiceprefix=X w=0.3u l=40u ng=1}
+N -440 -280 -540 -280 {lab=vddl}
+N -400 -280 -390 -280 {lab=vdd}
+N -400 -250 -400 -170 {lab=pu4}
+C {lab_wire.sym} -400 -230 3 0 {name=lw4 sig_type=std_logic lab=pu4}
+C {sg13g2_pr/cap_cpara.sym} -430 -200 1 0 {name=Cu4 model=cparasitic C=1f spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -460 -200 0 0 {name=lv4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -140 0 0 {name=Mu5 model=sg13_hv_pmos spiceprefix=X w=0.3u l=40u ng=1}
+N -440 -140 -540 -140 {lab=vddl}
+N -400 -140 -390 -140 {lab=vdd}
+N -400 -110 -400 -30 {lab=pu5}
+C {lab_wire.sym} -400 -90 3 0 {name=lw5 sig_type=std_logic lab=pu5}
+C {sg13g2_pr/cap_cpara.sym} -430 -60 1 0 {name=Cu5 model=cparasitic C=1f spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -460 -60 0 0 {name=lv5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 0 0 0 {name=Mu6 model=sg13_hv_pmos spiceprefix=X w=0.3u l=40u ng=1}
+N -440 0 -540 0 {lab=vddl}
+N -400 0 -390 0 {lab=vdd}
+N -400 30 -400 120 {lab=absent}
+N -540 -700 -540 0 {lab=vddl}
+T {XMu0: its diode drop
+lowers the chain's overdrive} -340 -900 0 0 0.2 0.2 {}
+T {XCu0-XCu5: 1 fF
+on each chain node} -720 -860 0 0 0.2 0.2 {}
+
+N -800 -200 -540 -200 {lab=vddl}
+T {XMu1-XMu6: gated by vddl, so the
+chain is weakest while vddl is present.
+240 um of channel keeps the pull-up
+under 20 nA at 3.6 V} -760 -160 0 0 0.2 0.2 {}
+
+N -520 120 40 120 {lab=absent}
+C {lab_wire.sym} -300 120 0 0 {name=l19 sig_type=std_logic lab=absent}
+C {sg13g2_pr/sg13_hv_nmos.sym} -420 280 0 0 {name=Md model=sg13_hv_nmos spiceprefix=X w=0.6u l=0.45u ng=1}
+N -400 250 -400 120 {lab=absent}
+N -400 310 -400 500 {lab=vss}
+N -400 280 -390 280 {lab=vss}
+N -390 280 -390 310 {lab=vss}
+N -390 310 -400 310 {lab=vss}
+N -440 280 -470 280 {lab=vddl}
+C {lab_pin.sym} -470 280 0 0 {name=l20 sig_type=std_logic lab=vddl}
+T {XMd: senses vddl and sinks
+far more than the chain} -380 330 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 300 0 1 {name=Mr model=sg13_hv_nmos spiceprefix=X w=0.3u l=10u ng=1}
+N -580 270 -580 -200 {lab=vddl}
+N -580 330 -580 500 {lab=vss}
+N -580 300 -590 300 {lab=vss}
+N -590 300 -590 330 {lab=vss}
+N -590 330 -580 330 {lab=vss}
+N -540 300 -520 300 {lab=absent}
+N -520 300 -520 120 {lab=absent}
+T {XMr: pulls a floating vddl
+to 0 V with a few uA, so
+any supply overrides it} -780 380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} -80 -100 0 1 {name=Mk model=sg13_hv_pmos spiceprefix=X w=0.3u l=4u ng=1}
+N -100 -130 -100 -920 {lab=vdd}
+N -100 -100 -110 -100 {lab=vdd}
+N -110 -100 -110 -130 {lab=vdd}
+N -110 -130 -100 -130 {lab=vdd}
+N -100 -70 -100 120 {lab=absent}
+N -60 -100 -40 -100 {lab=present}
+N -40 -100 -40 -300 {lab=present}
+N -40 -300 180 -300 {lab=present}
+N 180 -300 180 100 {lab=present}
+T {XMk: weak keeper,
+so XMd still wins
+at 1.08 V} -240 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -20 150 0 0 {name=Cab2 model=cparasitic C=3f spiceprefix=X}
+N -20 180 -20 200 {lab=vss}
+C {lab_pin.sym} -20 200 0 1 {name=l21 sig_type=std_logic lab=vss}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -100 0 0 {name=Mpp model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
+N 100 -130 100 -920 {lab=vdd}
+N 100 -100 110 -100 {lab=vdd}
+N 110 -100 110 -130 {lab=vdd}
+N 110 -130 100 -130 {lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 300 0 0 {name=Mpn model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1}
+N 100 330 100 500 {lab=vss}
+N 100 300 110 300 {lab=vss}
+N 110 300 110 330 {lab=vss}
+N 110 330 100 330 {lab=vss}
+N 60 -100 40 -100 {lab=absent}
+N 40 -100 40 120 {lab=absent}
+N 40 120 40 300 {lab=absent}
+N 40 300 60 300 {lab=absent}
+N 100 -70 100 270 {lab=present}
+N 100 100 640 100 {lab=present}
+N -160 120 -160 440 {lab=absent}
+N -160 440 640 440 {lab=absent}
+T {XMpp: present is high
+while vddl is up} 220 -160 0 0 0.2 0.2 {}
+T {XMpn: trips near mid-supply, below
+the level that the chain alone
+reaches at slow_cold} 130 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 130 0 0 {name=Cpr model=cparasitic C=3f spiceprefix=X}
+N 300 160 300 180 {lab=vss}
+C {lab_pin.sym} 300 180 0 1 {name=l22 sig_type=std_logic lab=vss}
