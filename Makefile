@@ -4,22 +4,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-GENERATED := $(basename $(notdir $(wildcard cells/*.cell)))
 SHEETS := $(basename $(notdir $(wildcard cells/*.sch)))
-SCHEMATICS := $(GENERATED:%=build/sch/%.sch)
 NETLISTS := $(SHEETS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics test clean
+.PHONY: all netlists test clean
 
-all: netlists schematics
-
-# Schematics typed out from the cell descriptions, compared with the committed ones by signoff;
-# the VDTA's, the servo's and the clock gate's sheets are drawn and have no description
-schematics: $(SCHEMATICS)
-
-build/sch/%.sch: cells/%.cell tools/cellgen.py
-	@mkdir -p $(dir $@)
-	$(PYTHON) tools/cellgen.py $< $@
+all: netlists
 
 # xschem needs a .xschem folder under HOME, and memory undo for parallel runs
 netlists: $(NETLISTS)

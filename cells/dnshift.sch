@@ -53,13 +53,13 @@ N -200 -70 -200 70 {lab=n1}
 T {XMip: weak, so n1 rises over several ns.
 A 0.3 ns edge once lifted y 6% above
 vddl through the overlap of XMop and XMon} -180 -240 0 0 0.2 0.2 {}
-T {XMin: a swings to vdd,
-so a small device is fast enough} -180 160 0 0 0.2 0.2 {}
+T {XMin: a swings to vdd, so a
+small device is fast enough} -190 200 0 0 0.2 0.2 {}
 N -200 0 40 0 {lab=n1}
 C {lab_wire.sym} -140 0 0 0 {name=l2 sig_type=std_logic lab=n1}
-C {sg13g2_pr/cap_cpara.sym} -80 130 0 0 {name=Cn1 model=cparasitic C=2f spiceprefix=X}
-N -80 0 -80 100 {lab=n1}
-N -80 160 -80 300 {lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -20 130 0 0 {name=Cn1 model=cparasitic C=2f spiceprefix=X}
+N -20 0 -20 100 {lab=n1}
+N -20 160 -20 300 {lab=vss}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 -100 0 0 {name=Mop model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
 N 100 -130 100 -300 {lab=vddl}
@@ -79,8 +79,8 @@ N 100 0 440 0 {lab=y}
 T {XMop: drives the
 sequencer input} 120 -220 0 0 0.2 0.2 {}
 T {XMon: minimum length} 120 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 130 0 0 {name=Cy model=cparasitic C=5f spiceprefix=X}
-N 240 0 240 100 {lab=y}
-N 240 160 240 300 {lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 130 0 0 {name=Cy model=cparasitic C=5f spiceprefix=X}
+N 300 0 300 100 {lab=y}
+N 300 160 300 300 {lab=vss}
 T {XCy: output
-pin stub} 250 200 0 0 0.2 0.2 {}
+pin stub} 310 200 0 0 0.2 0.2 {}
