@@ -21,13 +21,21 @@ xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
 .control
 set num_threads=1
-save i(Vdd)
+save i(Vdd) v(vdd) v(vddl) v(xdut.xbody.pd)
 tran 10n 80u
 meas tran ion avg i(Vdd) from=20u to=29u
 meas tran ioff avg i(Vdd) from=60u to=80u
 let idd_with_vddl_ua = -ion*1e6
 let ipd_no_vddl_na = -ioff*1e9
+
+* time from the loss of vddl to the shifters' forced power-down
+let half_vdd = maximum(v(vdd)) / 2
+let half_vddl = maximum(v(vddl)) / 2
+meas tran t_lost when v(vddl)=$&half_vddl fall=1
+meas tran t_forced when v(xdut.xbody.pd)=$&half_vdd rise=1 td=30u
+let force_us = (t_forced - t_lost) * 1e6
 echo "idd_with_vddl_ua = $&idd_with_vddl_ua"
 echo "ipd_no_vddl_na = $&ipd_no_vddl_na"
+echo "force_us = $&force_us"
 .endc
 .end
