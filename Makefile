@@ -1,4 +1,4 @@
-# Wave active filter macro: schematics, netlists and sequencer builds.
+# Wave active filter macro: netlists from the drawn sheets, and sequencer builds.
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
