@@ -84,3 +84,10 @@ N 300 0 300 100 {lab=y}
 N 300 160 300 300 {lab=vss}
 T {XCy: output
 pin stub} 310 200 0 0 0.2 0.2 {}
+T {Operating point in green: ngspice transient of the lvlshift_dev bench at tt, 27 C, vddl = 1.2 V, design run of 9c76604,
+a driven to 3.3 V through 1 kOhm, levels read at 5.5 us. y rises 1.43 ns and falls 7.52 ns after a (50% crossings, 10 fF load)} -700 -500 0 0 0.25 0.25 {layer=4}
+T {1.2 V} -660 -330 0 0 0.2 0.2 {layer=4}
+T {3.300 V} -660 -30 0 0 0.2 0.2 {layer=4}
+T {110 nA} -410 40 0 0 0.2 0.2 {layer=4}
+T {0 V} -110 -30 0 0 0.2 0.2 {layer=4}
+T {1.2 V} 160 -30 0 0 0.2 0.2 {layer=4}

@@ -171,3 +171,17 @@ gates of a whole filter net} 770 -360 0 0 0.2 0.2 {}
 T {XMyb: half the PMOS width
 for a centred trip} 770 120 0 0 0.2 0.2 {}
 T {XCy, XCyb: output pin stubs} 770 -480 0 0 0.2 0.2 {}
+T {Operating point in green: ngspice transient of the lvlshift_dev bench at tt, 27 C, vdd = 3.3 V, vddl = 1.2 V, design run of 9c76604,
+a high, levels read at 13 us. The shifter alone draws 74 pA from vdd. y rises 2.64 ns and falls 5.18 ns after a (50% crossings, 200 fF load),
+and 1.13 us after vddl is lost y is low with ten shifters on one vddl_detect} -900 -870 0 0 0.25 0.25 {layer=4}
+T {3.3 V} -860 -730 0 0 0.2 0.2 {layer=4}
+T {1.2 V} -860 -650 0 0 0.2 0.2 {layer=4}
+T {1.2 V} -860 220 0 0 0.2 0.2 {layer=4}
+T {3.3 V} -860 310 0 0 0.2 0.2 {layer=4}
+T {0 V} -860 370 0 0 0.2 0.2 {layer=4}
+T {0 V} -560 -130 0 0 0.2 0.2 {layer=4}
+T {3.3 V} -280 -590 0 0 0.2 0.2 {layer=4}
+T {0 V} 210 -170 0 0 0.2 0.2 {layer=4}
+T {0 V} 222 296 0 0 0.2 0.2 {layer=4}
+T {0 V} 640 -630 0 0 0.2 0.2 {layer=4}
+T {3.3 V} 800 -130 0 0 0.2 0.2 {layer=4}

@@ -167,3 +167,17 @@ N 780 -240 780 -220 {lab=vss}
 C {lab_pin.sym} 780 -220 0 1 {name=l17 sig_type=std_logic lab=vss}
 T {XCo: output net to the pin
 XCw: n-well of XMf to substrate} 640 -400 0 0 0.2 0.2 {}
+T {Operating point in green: operating point of the released follower (xon) in the sfbuf_dev bench at tt, 27 C, vdd = 3.3 V,
+design run of 5c427b7, in and vmid at 1.65 V. The follower draws 22.83 uA from vdd and shifts the output up by 0.855 V} -1000 -870 0 0 0.25 0.25 {layer=4}
+T {3.3 V} -960 -730 0 0 0.2 0.2 {layer=4}
+T {1.650 V} -960 -430 0 0 0.2 0.2 {layer=4}
+T {0.633 V} -960 -280 0 0 0.2 0.2 {layer=4}
+T {1.650 V} -960 70 0 0 0.2 0.2 {layer=4}
+T {2.289 V} -490 -570 0 0 0.2 0.2 {layer=4}
+T {3.81 uA} -760 -560 0 0 0.2 0.2 {layer=4}
+T {0.816 V} -590 -300 0 0 0.2 0.2 {layer=4}
+T {3.81 uA} -760 -230 0 0 0.2 0.2 {layer=4}
+T {3.80 uA each} 300 -500 0 0 0.2 0.2 {layer=4}
+T {1.650 V} 350 -130 0 0 0.2 0.2 {layer=4}
+T {19.02 uA} 455 -170 0 0 0.2 0.2 {layer=4}
+T {2.505 V} 470 -330 0 0 0.2 0.2 {layer=4}

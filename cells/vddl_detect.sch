@@ -175,3 +175,17 @@ N 620 160 620 180 {lab=vss}
 C {lab_pin.sym} 620 180 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {XCpr, XCab: the present and
 absent nets to the shifters} 470 -60 0 0 0.2 0.2 {}
+T {Operating point in green: ngspice transient of the lvlshift_dev bench at tt, 27 C, vdd = 3.3 V, design run of 9c76604,
+the detector held at vddl = 1.2 V from the start (xdetc), levels read at 13 us. It draws 5.78 nA from vdd.
+With vddl lost (xdet, 16.9 us) sense is at 3.289 V, present at 0 V and absent at 3.3 V} -800 -1100 0 0 0.25 0.25 {layer=4}
+T {3.3 V} -760 -950 0 0 0.2 0.2 {layer=4}
+T {1.2 V} -760 -230 0 0 0.2 0.2 {layer=4}
+T {2.657 V} -375 -790 0 0 0.2 0.2 {layer=4}
+T {2.623 V} -375 -650 0 0 0.2 0.2 {layer=4}
+T {2.586 V} -375 -510 0 0 0.2 0.2 {layer=4}
+T {2.542 V} -375 -370 0 0 0.2 0.2 {layer=4}
+T {2.490 V} -375 -230 0 0 0.2 0.2 {layer=4}
+T {2.419 V} -375 -90 0 0 0.2 0.2 {layer=4}
+T {44 uV} -250 90 0 0 0.2 0.2 {layer=4}
+T {3.3 V} 560 -270 0 0 0.2 0.2 {layer=4}
+T {0 V} 560 70 0 0 0.2 0.2 {layer=4}
