@@ -27,10 +27,11 @@ aseq [clk_d en_d ok_d] [bias_en_d release_d ready_d] sequencer
 adac [bias_en_d release_d ready_d] [bias_en release ready] fromseq
 .model fromseq dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p)
 
-* level shifters, loaded as the filter's control nets
-xbias vdd vl 0 bias_en bias_en_hv pd lvlshift
-xrel vdd vl 0 release rel relb lvlshift
-xready vdd vl 0 ready ready_hv ready_b lvlshift
+* level shifters on one vddl detector, loaded as the filter's control nets
+xdet vdd vl 0 present absent vddl_detect
+xbias vdd vl 0 present absent bias_en bias_en_hv pd lvlshift
+xrel vdd vl 0 present absent release rel relb lvlshift
+xready vdd vl 0 present absent ready ready_hv ready_b lvlshift
 cbias bias_en_hv 0 50f
 cpd pd 0 300f
 crel rel 0 100f
