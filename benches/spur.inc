@@ -2,7 +2,7 @@
 .control
 let vo = v(out) - v(vmid)
 linearize vo
-set nfreqs=40
+set nfreqs=41
 * The fourier grid matches the 20 ns linearised step, because the default 200 points per
 * period would fold the clock's upper harmonics onto the spurs.
 set fourgridsize=1000
