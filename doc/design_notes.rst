@@ -171,6 +171,9 @@ the offset's triangle on o2 never reaches it. The blocks are drawn as five leaf 
        latch, sampler, tail line driver
    * - servo_lock
      - bias_ok comparator, supply ramp detector, servo enable timer
+   * - servo_sink
+     - the gate line of the integrator's and the replica's current sinks, apart from the
+       core's vgn
 
 Failures met on the way, in order:
 
@@ -404,6 +407,20 @@ detectors carry 41.8 nA, the bias cell 9.7 nA, the wave equivalents 3.8 nA and t
 1.9 nA. A detector chain of nine devices instead of six cut one detector only from 15.1 to
 11.3 nA, and one of twelve stopped with "timestep too small" with vddl floating at fast_hot,
 so the chains stay as they are.
+
+One vddl detector (vddl_detect) now serves every level shifter, because the two modes will
+add seven shifters and each detector draws about 14 nA at fast_hot. It holds the pull-up
+chain, the sensing NMOS, the keeper and the vddl discharge that each lvlshift used to carry,
+and drives present and absent from two inverters. Wiring the old detector node straight to
+ten shifters slowed the forced power-down to 2.06 us at tt and 2.69 us at slow_cold, so absent
+is now driven by its own inverter and the discharge hangs on that output. With ten shifters
+on one detector (lvlshift_dev, design runs of 9c76604), y falls 1.13, 1.45 and 0.70 us after
+vddl is lost at tt, slow_cold and fast_hot, against 1.58, 2.09 and 0.91 us with a detector in
+each shifter, and the delays are unchanged. The detector draws 5.78, 1.04 and 14.6 nA at the
+three corners, and a shifter alone at most 1.2 nA. In the macro at fast_hot the power-down
+current fell from 68.1 to 40.0 nA (wake bench, design run of 9c76604), and with vddl lost it
+is 20.2 nA, with pd rising 1.02 us after vddl falls (vddl_loss, design run of 7e1330a). The
+present and absent nets carry an estimated 10 fF of wire each.
 
 bias_ok's overshoot came on its falling edge, at the entry to power-down, and not on the clock
 edges. The bias cell pulls the down-shifter's input low in about 0.3 ns, the 1 um input PMOS
@@ -866,3 +883,45 @@ largest. At slow transistors, fast passives and 125 C the stage deck read g = 0.
 transistor filter a gain of -1.16 dB at 10 kHz with a cutoff of 570.7 kHz (591.9 kHz and
 -0.36 dB on the circuits of 2b50a35). The servo there has not settled by the 14.75 us at which
 both benches measure, which is the slow start-up at that crossing on the pending list.
+
+Clock-edge glitches at the output
+---------------------------------
+
+Settled with the input at vmid, the output carried pulses of about 0.9 mV and 150 ns at every
+rising clock edge, alternating in sign from one edge to the next (1.78 mVpp at tt and 2.39 at
+fast_hot in the wake bench, full run of 1d588d4). Under signal they left a line at 500 kHz
+only 46.3 to 51.0 dB below the fundamental. The clock_spur row read only 950 kHz, 1 MHz and
+1.05 MHz and missed it.
+
+A 24 us transient of the whole filter at tt, with the input at vmid and the internal lines
+saved (design run of 59191f2), showed where the pulses come from. The filter's own output f4
+moved by only 26 uVpp, while the core's gate line vgn jumped by +1.1 mV at one edge and
+-1.1 mV at the next and recovered within about 100 ns. vgn also biases the output follower's
+current source, so each jump moved the follower's level shift. The jumps come from the
+servo. At every chopper edge the error amplifier's reference swaps between the two ends of
+the step ladder, both of its inputs step by about 60 mV together, and its tail node carries
+that step through the gate-drain capacitance of its 40 um tail sinks onto vgn. The replica's
+ladder sink sits on vgn as well.
+
+Two cuts were tried on copies of that run's netlist (each a 26 us transient at tt):
+
+- A 1 MOhm, 1 pF low-pass between vgn and the follower's current source took the output's
+  ripple from 1.84 to 0.21 mVpp but the 500 kHz component only from 99 to 60 uV, because
+  each jump has a net area of the same sign, and a 1 us filter passes 0.3 of that at 500 kHz.
+  A slower filter would delay the follower at wake-up.
+- The integrator's sinks and the replica's sink on a gate line of their own, from four more
+  units of the core's PMOS mirror into a second 10u/1u diode, left vgn still to within
+  0.06 mV at the edges. The output's ripple fell to 0.14 mVpp and its 500 kHz component to
+  12 uV, the same as f4's own. The low-pass added nothing on top of it.
+
+The second is built as the leaf cell servo_sink. It adds about 1.9 uA at tt. A first version
+with one mirror unit into a quarter-size diode charged the sinks' gates too slowly and the
+start-up from release at slow_cold grew from 3.3 to 5.16 us (startup bench, design run of
+b1d7769); with four units it is 3.26 us and the supply-ramp case 4.22 us (design run of
+f6f2f7c).
+
+The spur row now reads every line of out - vmid from 350 kHz to 2 MHz, which holds the clock,
+the 500 kHz chopper phase, their harmonics and their products with the signal's first three
+harmonics. At fast_hot the largest is at 450 kHz, 62.8 dB below the fundamental, and the
+500 kHz line is 67.2 dB down (thd bench, design run of b1d7769). The settled output's raw
+peak-to-peak from 32 to 38 us of the wake bench is the row output_ripple.

@@ -21,7 +21,7 @@ does not depend on the clock's duty and holds its state while the clock stops.
             |    |               |               |                             |  |
             |    +------ nb ------+------ nb -----+----------- nb --------------+  |
             |                          cgm_bias (servo)                           |
-            |  lvlshift x3 (bias_en, release, gated clk) dnshift (bias_ok)        |
+            |  vddl_detect, lvlshift x3 (bias_en, release, gated clk), dnshift     |
             +---------------------------------------------------------------------+
                  ^ bias_en  ^ release  ^ clk                    | bias_ok
                  |          |          |                        v
@@ -125,13 +125,13 @@ last line is SIGNOFF PASS. SIGNOFF OPEN means that every failure stands on the p
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells: seven drawn xschem sheets (the VDTA, the servo's bias_core, servo_replica, servo_clock, servo_integrator and servo_lock, and the clock gate), and three cells with a description (.cell) that tools/cellgen.py types out to a sheet |
+| cells/ | leaf cells, each an xschem sheet drawn by hand: the VDTA, the servo's bias_core, servo_replica, servo_clock, servo_integrator, servo_lock and servo_sink, the output follower sfbuf, the level shifters lvlshift and dnshift with their shared vddl_detect, and the clock gate |
 | spice/ | wave blocks, wave equivalents, the bias cell that joins the servo's sheets, and the top level, hand-written SPICE |
 | layout/ | the drawn L1 wave equivalent: wave_l1.tcl, a Magic script that places the kit's devices and draws every wire by coordinates, extblock.py, which adds the resistor marker that Magic leaves out of its GDS, and render.py for the layout picture |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | flow/ | wake_seq.sh, which runs the sequencer through the stock OpenROAD flow (config.mk, the SDC, a track file and a report hook) and prints its routed slack and router violations through figures.py |
 | benches/ | ngspice benches, one per figure group, post.py for waveform figures, design.toml for the block benches run outside CI, crossings.toml for the crossings of the specification's ranges, and tail_load.inc and tail_load_l1.inc, typed out by tools/tail_load.py |
-| tools/ | cellgen.py and tail_load.py, which type out sheets and bench loads, layout_rules.py, the project's own measurement of LU.b and the wide-line spacing on a GDS, datasheet.py, which writes the datasheet's table of electrical characteristics from a signoff run, and plots.py for the datasheet's plots |
+| tools/ | tail_load.py, which types out the bench loads, layout_rules.py, the project's own measurement of LU.b and the wide-line spacing on a GDS, datasheet.py, which writes the datasheet's table of electrical characteristics from a signoff run, and plots.py for the datasheet's plots |
 | tests/ | unit tests of the measurement and report scripts, the sequencer testbench, the planted faults (patches under tests/faults), test cases |
 | signoff/ | the configurations (wavefilter, the whole macro; wave_l1, the drawn block alone), the locked limits (copied unchanged) and the pending list |
 | doc/ | the datasheet with its plots, the design notes, the design review table and the layout picture |
