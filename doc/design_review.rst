@@ -376,3 +376,75 @@ these cases.
      - Not mended yet; the path from the chopper into the filter must be found and cut, and
        the spur row widened to every clock line. On the pending list (clock_spur_divided).
      - thd bench, fourier of out - vmid, harmonic 10 (full CI run of 03663e2).
+
+Third round: the modes planned, and the circuit after the corners
+-----------------------------------------------------------------
+
+Before the cutoff trim and the high-pass output were built, one reviewer with no part in the
+design read the specification, the plan with its section on the modes, and the netlists of
+1d588d4, ran the ac bench on a copy with the high-pass switched in, and worked a linear model
+of the wave network. It found no new serious fault in the low-pass as built, and these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The high-pass r0 = in - x1 takes stage-gain error to first order: at tt with
+       mismatch seed 5 the low-pass cutoff is 488.7 kHz, the high-pass 521.2 kHz, and
+       the power sum of the two is 0.53 dB off one at 501 kHz. A 1% error on one
+       lossy-integrator VDTA leaves the high-pass only 38.1 to 41.8 dB down at 125 kHz.
+     - serious
+     - The four lossy-integrator VDTAs get about four times the pair, mirror and
+       degeneration area, and the high-pass rows are judged in every mismatch sample. Not
+       built yet: the high-pass output is on the pending list (highpass_output).
+     - none yet; the high-pass rows come with the output.
+   * - rppd moves from 17.89 to 18.42 kOhm between -40 and 125 C, so a cutoff trimmed at
+       27 C moves +0.9% cold and -2.0% hot, and the planned five bits of 1.2 to 1.9% a step
+       cannot hold 2% at both ends. A search at each corner's own temperature hides this.
+     - serious
+     - Six bits of 0.0078 of Cd over 0.78 to 1.27, searched at 27 C and judged at the
+       corner's temperature with that code. Not built yet: the trim is on the pending list
+       (cutoff_trim).
+     - none yet; the trim command bench comes with the bank.
+   * - Settled with the input at vmid, the output carries pulses of about 0.83 mV and
+       150 ns at every rising clock edge, alternating in sign with the servo's
+       divide-by-two (1.78 mVpp at tt, 2.39 at fast_hot), with a line at 500 kHz 46.3 dB
+       below the fundamental under signal. The spur row read only 950 kHz to 1.05 MHz.
+     - serious
+     - The path is the core's gate line vgn, which the error amplifier's tail sinks kicked
+       at every chopper edge and which also biases the output follower's current source.
+       The servo's sinks now sit on a gate line of their own (servo_sink). The spur row
+       reads every line from 350 kHz to 2 MHz, and the settled ripple is a row.
+     - rows clock_spur and output_ripple at every corner; the probe run of the design
+       notes (section on clock-edge glitches).
+   * - Lesser: with the high-pass on, the macro would draw about 540 uA at tt, and the
+       stage current cannot be given back because it buys the THD at slow_cold.
+     - moderate
+     - Not built yet; the supply row with the high-pass on comes with it.
+     - none yet.
+   * - Lesser: seven more shifters, each with its own vddl detector of about 13.9 nA,
+       would add about 97 nA of power-down current at fast_hot.
+     - moderate
+     - One detector (vddl_detect) now serves every shifter.
+     - row powerdown_current at fast_hot; lvlshift_dev with ten shifters on one detector
+       (design runs of 9c76604).
+   * - Lesser: the supply-ramp detector drops bias_ok above about 10 mV/us, so a running
+       filter whose vdd steps from 3.0 to 3.3 V in 10 us would lose ready (read from the
+       description; a later run at tt kept ready high, and out - vmid moved 4.9 mV).
+     - moderate
+     - A supply-step bench with two project rows: ready stays high, and out - vmid is back
+       within 0.5 mV within 20 us of the step's end.
+     - rows supply_step_ready and supply_step_settle at every corner.
+   * - Lesser: a trim code changed while running steps x when an off unit's floating plate
+       is switched in.
+     - minor
+     - Not built yet; the trim is taken in power-down or gets its own row when it is built.
+     - none yet.
+   * - Lesser: the MIM area grows to about 40,400 um2 with the bank and the servo's own MIMs.
+     - minor
+     - Not built yet; to be counted when the bank is drawn.
+     - none yet.
