@@ -633,6 +633,41 @@ slow_cold), because fast, cold transistors and high resistors reach g = 1 on the
 current (9.86 uA a stage). The thd bench is not the block's shortest bench, so the whole
 filter's distortion at that crossing is given with the thd run below.
 
+The start-up at ss, bcs, 125 C was taken up again on the circuits of 59191f2 (startup bench,
+crossings configuration, 13.06 us from release and 7.18 us from the ramp). Copies of the
+bench that probed the core current at all eight corners gave the cause in numbers. The
+integrator's reset level always puts the tails at 2.2 to 2.3 times the core current a unit,
+while the locked tail is 1.8 to 3.0 times it, so the reset cannot follow the lock: it lands at
+0.77 of the locked 7.63 uA at that crossing and between 0.89 and 1.21 elsewhere. Each update
+takes out about (2.1 to 3.2 uA) divided by the locked tail, 0.27 of the error there against
+0.65 at tt. The enable passes only at a sample, so from a release at 1 us the updates land at
+4.2 and 6.2 us, and only the first counts for the 5 us limit. The reset would have to be
+within 7% of the locked level. Three attempts, each run once at that crossing on scratch
+copies of 59191f2:
+
+1. The error amplifier's tail from nb, so that the update gain scales with the locked current
+   (XE3A and XE3B on nb at 1 by 4 um, XE3C kept, XE3D removed): 13.29 us from release and
+   9.43 us from the ramp. The reset level fell to 0.64 of the locked current and the
+   response rang.
+2. A quarter of each degeneration resistor made rhigh (see the distortion below), which
+   raises the locked current at cold and slow-passive corners and lowers it when hot: 3.25 us,
+   met, but slow_cold went to 7.37 us and fast_hot to 5.27 us, because the reset level, which
+   follows the core current, then sits at 0.71 and 1.33 of the locked current.
+3. The integrator's Miller capacitor XE17 halved (17.32 um square), for twice the step per
+   update: 7.29 us from release and 1.31 us from the ramp. It would also leave ff, wcs,
+   -40 C, where each update already takes out about the whole error, overshooting, and cut
+   the phase margin at tt and slow_cold; the loops bench was not run on it.
+
+None is built. The reset needs a reference that follows the replica's own demand for current,
+and the core current does not. The row stays on the pending list with 13.06 us.
+
+The distortion at ff, wcs, -40 C, 3.6 V was traced on a copy of the thd bench that saved
+every stage output (design run of 59191f2, -37.70 dB). The third harmonic grows at each VDTA
+of the forward path, roughly in phase: 0.068% at L1's first z node, 0.37% at f1, 0.72% at
+f2, 1.08% at f3 and 1.23% at f4, and the follower adds nothing. The stages reach g = 1 on
+10.6 uA there, in weak inversion, where a pair's linear range at a fixed gm R is set by n Vt,
+so only more degeneration, and with it more current, helps.
+
 Drawn L1 equivalent
 -------------------
 
