@@ -84,7 +84,7 @@ and the replica} 820 10 0 0 0.2 0.2 {}
 T {The chopper swaps the error amplifier's reference between the ladder's ends at every clock edge, and the
 integrator's tail sinks carried that common-mode step onto their gate line. On the core's vgn it moved the
 output follower's current, and the output by 0.9 mV for 150 ns. The sinks now take their gate from this branch.} -100 360 0 0 0.22 0.22 {}
-T {Operating point in green: whole-filter transient at tt, 27 C, vdd = 3.3 V, input at vmid, 14 to 16 us after release (design run of b1d7769).
+T {Operating point in green: whole-filter transient at tt, 27 C, vdd = 3.3 V, input at vmid, 14 to 16 us after release (design run of 4d583ef).
 The sinks' steps at the clock edges stay on vgs (3.2 mVpp) while vgn moves 0.11 mVpp.} -100 480 0 0 0.25 0.25 {layer=4}
 T {0.632 V, 0 V in power-down} 560 -90 0 0 0.2 0.2 {layer=4}
 T {1.85 uA, as the core's diode} 240 -20 0 0 0.2 0.2 {layer=4}

@@ -951,14 +951,14 @@ Two cuts were tried on copies of that run's netlist (each a 26 us transient at t
 
 The second is built as the leaf cell servo_sink. It adds about 2 uA at tt. A first version
 with one mirror unit into a quarter-size diode charged the sinks' gates too slowly and the
-start-up from release at slow_cold grew from 3.3 to 5.16 us (startup bench, design run of
-b1d7769); with four units it is 3.26 us and the supply-ramp case 4.22 us (design run of
-f6f2f7c).
+start-up from release at slow_cold took 5.16 us against 5 us (startup bench, design run of
+b1d7769). With four units it is 3.26 us, the supply-ramp case 4.22 us as before, and 3.20 us
+at fast_hot (design runs of 4d583ef).
 
 The spur row now reads every line of out - vmid from 350 kHz to 2 MHz, which holds the clock,
 the 500 kHz chopper phase, their harmonics and their products with the signal's first three
 harmonics. At fast_hot the largest is at 450 kHz, 62.8 dB below the fundamental, and the
 500 kHz line is 67.2 dB down (thd bench, design run of b1d7769). The settled output's raw
 peak-to-peak from 32 to 38 us of the wake bench is the row output_ripple: 0.146 mVpp at tt
-and 0.200 mVpp at fast_hot, against 0.5 mVpp (design runs of f6f2f7c). The same runs gave
+and 0.200 mVpp at fast_hot, against 0.5 mVpp (design runs of 4d583ef). The same runs gave
 487.3 uA of supply current at tt and settling in 12.55 and 12.53 us.
