@@ -957,8 +957,9 @@ at fast_hot (design runs of 4d583ef).
 
 The spur row now reads every line of out - vmid from 350 kHz to 2 MHz, which holds the clock,
 the 500 kHz chopper phase, their harmonics and their products with the signal's first three
-harmonics. At fast_hot the largest is at 450 kHz, 62.8 dB below the fundamental, and the
-500 kHz line is 67.2 dB down (thd bench, design run of b1d7769). The settled output's raw
+harmonics. The largest line is 66.4, 71.5 and 63.1 dB below the fundamental at tt,
+slow_cold and fast_hot (at 450, 550 and 450 kHz), and the 500 kHz line 71.7, 77.4 and 66.7 dB
+down (thd bench, design runs of 4d583ef), against 49.0, 51.0 and 46.3 dB before. The settled output's raw
 peak-to-peak from 32 to 38 us of the wake bench is the row output_ripple: 0.146 mVpp at tt
 and 0.200 mVpp at fast_hot, against 0.5 mVpp (design runs of 4d583ef). The same runs gave
 487.3 uA of supply current at tt and settling in 12.55 and 12.53 us.
