@@ -668,6 +668,31 @@ f2, 1.08% at f3 and 1.23% at f4, and the follower adds nothing. The stages reach
 10.6 uA there, in weak inversion, where a pair's linear range at a fixed gm R is set by n Vt,
 so only more degeneration, and with it more current, helps.
 
+Three attempts gave the stages more degeneration there, each on scratch netlists of 59191f2
+changed in the VDTA's R1 to R4 and the replica's XQ3 and XQ4 alike, and run once:
+
+1. A quarter of each resistor made rhigh, whose resistance falls with temperature, with the
+   length trimmed so that the resistor is unchanged at 27 C (rppd 1 by 30.44 um in series
+   with rhigh 4 by 7.4 um). The stages then take more current when cold or with slow
+   passives and less when hot. THD came to -43.56 dB at the crossing, -43.49 dB at
+   fast_hot, -43.41 dB at ss, bcs, -40 C and -44.14 dB at tt, with 244.8 uVrms of noise at tt.
+   The start-up from release, however, took 7.37 us at slow_cold and 5.27 us at fast_hot,
+   because the servo's reset level follows the core current and not the stages' new demand.
+2. Every resistor 20% longer (rppd 1 by 48.71 um): -54.47 dB at the crossing, but g = 1 then
+   needs 35.0 uA a stage at tt instead of 16.2 uA. The wake bench at tt drew 965.8 uA, its
+   output stayed 0.85 V above vmid, and the start-up took 17.27 us at slow_cold and 19.06 us
+   at fast_hot.
+3. An eighth of each resistor made rhigh (rppd 1 by 35.48 um with rhigh 4 by 3.67 um):
+   -40.47 dB at the crossing, but the start-up took 5.31, 5.22 and 5.36 us at slow_cold,
+   fast_hot and ss, bcs, 125 C. A tenth (rppd 1 by 36.51 um with rhigh 4 by 2.91 um) gave
+   -39.89 dB and 5.22 and 5.19 us.
+
+Start-up times fall in steps of about 2 us, one servo update every two clock periods, and any
+share of rhigh costs one update. A resistor change alone therefore meets the THD row at the
+crossing only by missing the start-up row, and it also needs the L1 layout drawn again. The
+servo's reset level or update step must change first, which is the start-up miss above. The
+row stays on the pending list with -37.70 dB.
+
 Drawn L1 equivalent
 -------------------
 
