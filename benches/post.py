@@ -167,6 +167,81 @@ def clock_gap(time, out, ready, level, tolerance, final_span, period, restart):
     return early, last_bad + step - restart, final
 
 
+def low_time(time, values, level, start, end):
+    """Time within start..end that the wave spends at or below level, edges interpolated."""
+    total = 0.0
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        a, b = max(t0, start), min(t1, end)
+        if b <= a:
+            continue
+        va = v0 + (v1 - v0) * (a - t0) / (t1 - t0)
+        vb = v0 + (v1 - v0) * (b - t0) / (t1 - t0)
+        if va <= level and vb <= level:
+            total += b - a
+        elif va <= level or vb <= level:
+            cross = a + (b - a) * (level - va) / (vb - va)
+            total += cross - a if va <= level else b - cross
+    return total
+
+
+def supply_step(time, out, ready, level, step_start, step_end, tolerance, final_span, period):
+    """Figures of a supply step on a running filter.
+
+    Returns the time that ready is low from its first rise to the record's end, and the time
+    from the step's end until the output's clock-period mean stays within tolerance of its
+    final value. Ready must be up before the step begins, or the step proves nothing.
+    """
+    rise = first_rise(time, ready, level)
+    if rise >= step_start:
+        raise WaveError(f"ready rose at {rise:g} s, after the step began at {step_start:g} s")
+    low = low_time(time, ready, level, rise, time[-1])
+    mean_time, mean_value = period_mean(time, out, period, period / 200)
+    resettle, _ = settle_time(mean_time, mean_value, step_end, mean_time[-1], tolerance, final_span)
+    return low, resettle
+
+
+def band_entry(time, values, start, end, tolerance, final_span):
+    """Time after which values stay within a fraction tolerance of their mean over the final span."""
+    tail = [v for t, v in zip(time, values) if end - final_span <= t <= end]
+    if not tail:
+        raise WaveError("no samples in the final span")
+    final = sum(tail) / len(tail)
+    if final == 0:
+        raise WaveError("final value is zero, so no band can be set around it")
+    entry = start
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        if t1 < start or t0 > end:
+            continue
+        if abs(v0 / final - 1) > tolerance:
+            entry = t1
+            if abs(v1 / final - 1) <= tolerance:
+                edge = final * (1 + math.copysign(tolerance, v0 / final - 1))
+                entry = t0 + (t1 - t0) * (edge - v0) / (v1 - v0)
+    if entry >= end - final_span:
+        raise WaveError("the wave has not entered its band by the final span")
+    return entry
+
+
+def lock_margin(time, ready, tails, level, start, end, tolerance, final_span, period):
+    """Time from the last tail current entering its band for good until ready rises.
+
+    The sampler kicks nb once a clock period, so each tail is judged on its clock-period
+    mean, as the output is. Returns the margin and the time the last tail entered its band.
+    """
+    if not tails:
+        raise WaveError("no tail current columns")
+    if not time[0] <= start < end <= time[-1]:
+        raise WaveError(f"window {start:g} to {end:g} s is not inside the record")
+    entries = []
+    for current in tails:
+        mean_time, mean_value = period_mean(time, current, period, period / 200)
+        entries.append(band_entry(mean_time, mean_value, max(start, mean_time[0]), end, tolerance, final_span))
+    settled = max(entries)
+    after = [(t, v) for t, v in zip(time, ready) if t >= start]
+    rise = first_rise([t for t, _ in after], [v for _, v in after], level)
+    return rise - settled, settled
+
+
 def servo_margin(held, kick_from):
     """Phase margin of the sampled servo from its held values around a test kick.
 
@@ -199,7 +274,7 @@ def servo_margin(held, kick_from):
 
 def main(argv):
     if len(argv) < 3:
-        raise WaveError("usage: post.py thd|psrr|settle|ready|gap|servo FILE [options]")
+        raise WaveError("usage: post.py thd|psrr|settle|ready|gap|servo|step|lock FILE [options]")
     kind, path = argv[1], argv[2]
     time, columns = read_wrdata(path)
     if kind == "thd":
@@ -247,6 +322,27 @@ def main(argv):
         print(f"servo_a = {a:.4f}")
         print(f"servo_b = {b:.4f}")
         print(f"pm_bias_deg = {margin:.2f}")
+    elif kind == "step":
+        # post.py step FILE LOGIC_SUPPLY STEP_START STEP_END TOLERANCE FINAL_SPAN CLOCK_PERIOD:
+        # out - vmid, then ready
+        supply, step_start, step_end, tolerance, span, period = (float(v) for v in argv[3:9])
+        if len(columns) < 2:
+            raise WaveError("step needs the output and ready columns")
+        low, resettle = supply_step(time, columns[0], columns[1], supply / 2, step_start, step_end,
+                                    tolerance, span, period)
+        print(f"ready_low_us = {low * 1e6:.3f}")
+        print(f"resettle_us = {resettle * 1e6:.3f}")
+    elif kind == "lock":
+        # post.py lock FILE LOGIC_SUPPLY START END TOLERANCE FINAL_SPAN CLOCK_PERIOD COUNT:
+        # ready, then COUNT tail currents
+        supply, start, end, tolerance, span, period = (float(v) for v in argv[3:9])
+        count = int(argv[9])
+        if len(columns) != count + 1:
+            raise WaveError(f"lock needs ready and {count} tail columns, the file has {len(columns)} columns")
+        margin, settled = lock_margin(time, columns[0], columns[1:], supply / 2, start, end,
+                                      tolerance, span, period)
+        print(f"lock_margin_us = {margin * 1e6:.3f}")
+        print(f"tails_settled_us = {(settled - start) * 1e6:.3f}")
     else:
         raise WaveError(f"unknown figure kind {kind}")
 

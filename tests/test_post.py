@@ -434,3 +434,141 @@ class ServoMargin(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SupplyStep(unittest.TestCase):
+    def waves(self, ready_low=(30e-6, 32e-6), bump=(35e-6, 41e-6), ready_rise=15e-6, end=58e-6):
+        """out - vmid sits at 1 mV and rises to 3 mV during the bump; ready dips during ready_low."""
+        time = [k * 10e-9 for k in range(int(round(end / 10e-9)) + 1)]
+        out = [0.003 if bump[0] <= t < bump[1] else 0.001 for t in time]
+        ready = [1.2 if t >= ready_rise and not ready_low[0] <= t < ready_low[1] else 0.0 for t in time]
+        return time, out, ready
+
+    def figures(self, *args, **kwargs):
+        time, out, ready = self.waves(*args, **kwargs)
+        return post.supply_step(time, out, ready, 0.6, 25e-6, 35e-6, 0.5e-3, 2e-6, 1e-6)
+
+    def test_known_figures(self):
+        # the 1 us mean of a 2 mV bump leaves the 0.5 mV band for 1.5 us after the bump
+        low, resettle = self.figures()
+        self.assertAlmostEqual(low, 2e-6, delta=30e-9)
+        self.assertAlmostEqual(resettle, 41.75e-6 - 35e-6, delta=30e-9)
+
+    def test_longer_dip_and_bump_are_longer(self):
+        low, resettle = self.figures(ready_low=(30e-6, 34e-6), bump=(35e-6, 45e-6))
+        self.assertAlmostEqual(low, 4e-6, delta=30e-9)
+        self.assertAlmostEqual(resettle, 45.75e-6 - 35e-6, delta=30e-9)
+
+    def test_steady_is_zero(self):
+        low, resettle = self.figures(ready_low=(0, 0), bump=(0, 0))
+        self.assertEqual(low, 0)
+        self.assertEqual(resettle, 0)
+
+    def test_ready_after_the_step_fails(self):
+        with self.assertRaises(post.WaveError):
+            self.figures(ready_rise=26e-6)
+
+    def test_unsettled_fails(self):
+        with self.assertRaises(post.WaveError):
+            self.figures(bump=(35e-6, 57e-6))
+
+    def test_low_time_edges(self):
+        time = [0, 1, 2, 3]
+        self.assertAlmostEqual(post.low_time(time, [1, 0, 0, 1], 0.5, 0, 3), 2.0)
+        self.assertAlmostEqual(post.low_time(time, [1, 0, 0, 1], 0.5, 1, 3), 1.5)
+
+    def run_step(self, path):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "step", path,
+                               "1.2", "25e-6", "35e-6", "0.5e-3", "2e-6", "1e-6"], capture_output=True, text=True)
+
+    def test_step_command(self):
+        time, out, ready = self.waves()
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "supply_step.txt")
+            with open(path, "w") as handle:
+                for t, v, r in zip(time, out, ready):
+                    handle.write(f" {t:.12e}  {v:.12e}  {t:.12e}  {r:.12e}\n")
+            result = self.run_step(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["ready_low_us"]), 2.0, delta=0.03)
+        self.assertAlmostEqual(float(figures["resettle_us"]), 6.75, delta=0.03)
+
+    def test_garbled_and_missing_fail(self):
+        self.assertNotEqual(self.run_step("/nonexistent/supply_step.txt").returncode, 0)
+        result = self.run_step(os.path.join(HERE, "cases", "supply_step_garbled.txt"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
+class LockMargin(unittest.TestCase):
+    def waves(self, taus=(1e-6, 3e-6), ready_at=20e-6, end=24e-6, final=5e-6):
+        """Tails rise from 80% of final from 2 us with their own time constants."""
+        time = [k * 10e-9 for k in range(int(round(end / 10e-9)) + 1)]
+        tails = [[final * (1 - 0.2 * math.exp(-(t - 2e-6) / tau)) if t >= 2e-6 else 0.8 * final
+                  for t in time] for tau in taus]
+        ready = [1.2 if t >= ready_at else 0.0 for t in time]
+        return time, ready, tails
+
+    def expected_entry(self, tau):
+        # the trailing 1 us mean of the exponential lags it by about half a period
+        return 2e-6 + tau * math.log(0.2 / 0.01) + 0.5e-6
+
+    def test_known_margin(self):
+        time, ready, tails = self.waves()
+        margin, settled = post.lock_margin(time, ready, tails, 0.6, 2e-6, 24e-6, 0.01, 2e-6, 1e-6)
+        self.assertAlmostEqual(settled, self.expected_entry(3e-6), delta=0.1e-6)
+        self.assertAlmostEqual(margin, 20e-6 - self.expected_entry(3e-6), delta=0.1e-6)
+
+    def test_slowest_tail_counts_in_both_orders(self):
+        for taus in ((1e-6, 3e-6), (3e-6, 1e-6)):
+            time, ready, tails = self.waves(taus=taus)
+            _, settled = post.lock_margin(time, ready, tails, 0.6, 2e-6, 24e-6, 0.01, 2e-6, 1e-6)
+            self.assertAlmostEqual(settled, self.expected_entry(3e-6), delta=0.1e-6)
+
+    def test_early_ready_is_negative(self):
+        time, ready, tails = self.waves(ready_at=5e-6)
+        margin, _ = post.lock_margin(time, ready, tails, 0.6, 2e-6, 24e-6, 0.01, 2e-6, 1e-6)
+        self.assertAlmostEqual(margin, 5e-6 - self.expected_entry(3e-6), delta=0.1e-6)
+        self.assertLess(margin, 0)
+
+    def test_tail_from_above(self):
+        time, ready, tails = self.waves(taus=(1e-6,))
+        above = [[2 * tails[0][-1] - v for v in tails[0]]]
+        _, settled = post.lock_margin(time, ready, above, 0.6, 2e-6, 24e-6, 0.01, 2e-6, 1e-6)
+        self.assertAlmostEqual(settled, self.expected_entry(1e-6), delta=0.1e-6)
+
+    def test_unsettled_tail_fails(self):
+        # a 3% jump inside the final span
+        time, ready, tails = self.waves()
+        tails[1] = [v * (1.03 if t >= 22.5e-6 else 1) for t, v in zip(time, tails[1])]
+        with self.assertRaises(post.WaveError):
+            post.lock_margin(time, ready, tails, 0.6, 2e-6, 24e-6, 0.01, 2e-6, 1e-6)
+
+    def test_ready_never_rises_fails(self):
+        time, _, tails = self.waves()
+        with self.assertRaises(post.WaveError):
+            post.lock_margin(time, [0.0] * len(time), tails, 0.6, 2e-6, 24e-6, 0.01, 2e-6, 1e-6)
+
+    def run_lock(self, path, count="2"):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "lock", path,
+                               "1.2", "2e-6", "24e-6", "0.01", "2e-6", "1e-6", count],
+                              capture_output=True, text=True)
+
+    def test_lock_command_and_column_count(self):
+        time, ready, tails = self.waves()
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "wake_tails.txt")
+            with open(path, "w") as handle:
+                for k, t in enumerate(time):
+                    handle.write("".join(f" {t:.12e}  {v:.12e}" for v in [ready[k]] + [c[k] for c in tails]) + "\n")
+            result = self.run_lock(path)
+            wrong = self.run_lock(path, "3")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["lock_margin_us"]), (20e-6 - self.expected_entry(3e-6)) * 1e6, delta=0.1)
+        self.assertNotEqual(wrong.returncode, 0)
+        self.assertEqual(wrong.stdout, "")
+
+    def test_missing_file_fails(self):
+        self.assertNotEqual(self.run_lock("/nonexistent/wake_tails.txt").returncode, 0)
