@@ -15,8 +15,14 @@ set num_threads=1
 * few-ns bias_ok peak read 0.0003 of vddl low at fast_hot, a fifth of the margin it had before
 * the down-shifter was mended.
 save v(out) i(Vdd) v(bias_ok) v(vddl) v(en) v(ready) v(vmid) v(bias_en) v(release)
+* one tail unit in each schematic wave equivalent and in the replica
+save @n.xdut.xbody.xc1.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
+save @n.xdut.xbody.xl2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
+save @n.xdut.xbody.xc2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
+save @n.xdut.xbody.xbias.xreplica.xq7.nsg13_hv_nmos[ids]
 tran 10n 59u
 wrdata wake.txt v(out)
+wrdata wake_tails.txt v(ready) @n.xdut.xbody.xc1.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids] @n.xdut.xbody.xl2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids] @n.xdut.xbody.xc2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids] @n.xdut.xbody.xbias.xreplica.xq7.nsg13_hv_nmos[ids]
 meas tran idd avg i(Vdd) from=32u to=38u
 meas tran ipd avg i(Vdd) from=52u to=59u
 meas tran okmax max v(bias_ok) from=0 to=59u

@@ -19,7 +19,7 @@ C {iopin.sym} -1000 300 0 1 {name=p3 lab=pd}
 C {iopin.sym} -1000 340 0 1 {name=p4 lab=pdb}
 C {iopin.sym} -1000 -400 0 1 {name=p5 lab=vpb}
 C {iopin.sym} -1000 80 0 1 {name=p6 lab=vgn}
-C {iopin.sym} 1900 -470 0 0 {name=p7 lab=bias_ok}
+C {iopin.sym} 1900 -700 0 0 {name=p7 lab=bias_ok}
 C {iopin.sym} 1900 -120 0 0 {name=p8 lab=ens}
 N -1000 -520 1400 -520 {lab=vdd}
 N -1000 520 1400 520 {lab=vss}
@@ -81,7 +81,7 @@ T {XB4, XB5:
 logic} -480 -400 0 0 0.2 0.2 {}
 N -400 -200 -340 -200 {lab=okb}
 N -340 -200 -340 440 {lab=okb}
-N -340 440 900 440 {lab=okb}
+N -340 440 520 440 {lab=okb}
 C {lab_wire.sym} -160 440 0 0 {name=l6 sig_type=std_logic lab=okb}
 
 C {sg13g2_pr/cap_cmim.sym} -240 -400 2 0 {name=Y1 model=cap_cmim spiceprefix=X w=58u l=58u m=1 hide_texts=true}
@@ -122,15 +122,15 @@ T {XY4: quarter of a PMOS unit, about
 N -40 -370 -40 50 {lab=steady}
 N -40 -160 240 -160 {lab=steady}
 C {lab_wire.sym} 180 -160 0 0 {name=l9 sig_type=std_logic lab=steady}
-C {sg13g2_pr/cap_cmim.sym} 60 -100 0 0 {name=Y5 model=cap_cmim spiceprefix=X w=18u l=18u m=1 hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 60 -100 0 0 {name=Y5 model=cap_cmim spiceprefix=X w=10u l=10u m=1 hide_texts=true}
 N 60 -160 60 -130 {lab=steady}
 N 60 -70 60 520 {lab=vss}
 T {XY5
 cap_cmim
-18u x 18u} 75 -125 0 0 0.2 0.2 {}
-T {XY5: 0.5 pF averages the
-ripple and takes a few us to
-call the supply steady} 75 -50 0 0 0.2 0.2 {}
+10u x 10u} 75 -125 0 0 0.2 0.2 {}
+T {XY5: 0.15 pF, so the supply
+is called steady about 2 us
+after a ramp ends} 75 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 -400 0 0 {name=P12 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
 N 140 -430 140 -520 {lab=vdd}
 N 140 -370 140 -160 {lab=steady}
@@ -176,7 +176,7 @@ N 580 -280 650 -280 {lab=vdd}
 C {lab_pin.sym} 650 -280 0 1 {name=l12 sig_type=std_logic lab=vdd}
 N 580 -370 580 -310 {lab=bp}
 C {lab_wire.sym} 580 -340 0 0 {name=l13 sig_type=std_logic lab=bp}
-N 580 -250 580 50 {lab=bias_ok}
+N 580 -250 580 50 {lab=valid}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 80 0 0 {name=B8 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
 N 580 110 580 520 {lab=vss}
 N 580 80 590 80 {lab=vss}
@@ -190,11 +190,12 @@ N 750 110 740 110 {lab=vss}
 N 520 440 520 -400 {lab=okb}
 N 520 -400 540 -400 {lab=okb}
 N 520 80 540 80 {lab=okb}
-N 580 0 740 0 {lab=bias_ok}
-N 740 -470 740 50 {lab=bias_ok}
-N 740 -470 1900 -470 {lab=bias_ok}
+N 580 0 740 0 {lab=valid}
+N 740 -470 740 50 {lab=valid}
+N 740 -470 800 -470 {lab=valid}
+C {lab_pin.sym} 800 -470 0 1 {name=l20 sig_type=std_logic lab=valid}
 T {XB6-XB9: NOR of okb and
-rampb drives bias_ok} 620 240 0 0 0.2 0.2 {}
+rampb, supply and core valid} 620 240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 -400 0 0 {name=U1 model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1}
 N 980 -430 980 -520 {lab=vdd}
@@ -215,11 +216,12 @@ N 980 110 980 520 {lab=vss}
 N 980 80 990 80 {lab=vss}
 N 990 80 990 110 {lab=vss}
 N 990 110 980 110 {lab=vss}
-N 900 440 900 -280 {lab=okb}
-N 900 -280 940 -280 {lab=okb}
-N 900 80 940 80 {lab=okb}
-T {XU2: charges once bias_ok is high
-XU3: holds ut empty while bias_ok is low} 1000 160 0 0 0.2 0.2 {}
+N 900 80 900 -280 {lab=runb}
+C {lab_pin.sym} 900 -200 0 0 {name=l21 sig_type=std_logic lab=runb}
+N 900 -280 940 -280 {lab=runb}
+N 900 80 940 80 {lab=runb}
+T {XU2: charges once run is high
+XU3: holds ut empty until then} 1000 160 0 0 0.2 0.2 {}
 N 980 -120 1060 -120 {lab=ut}
 N 1060 -120 1140 -120 {lab=ut}
 N 1140 -120 1200 -120 {lab=ut}
@@ -269,7 +271,6 @@ N 1400 -270 1400 30 {lab=ens}
 N 1400 -120 1900 -120 {lab=ens}
 T {XU7, XU8: servo enable} 1440 -260 0 0 0.2 0.2 {}
 T {Operating point in green: ngspice transient of the whole bias cell at tt, 27 C, vdd = 3.3 V held constant, 1 MHz clock at 50% duty, servo locked, levels read at 29.2 us} -1000 -690 0 0 0.25 0.25 {layer=4}
-T {bias_ok rises 37 ns after pd falls at 2 us, and ens follows 0.65 us later (50% crossings)} -1000 -655 0 0 0.25 0.25 {layer=4}
 T {2.493 V} -940 -425 0 0 0.2 0.2 {layer=4}
 T {0.632 V} -940 55 0 0 0.2 0.2 {layer=4}
 T {0 V} -980 278 0 0 0.2 0.2 {layer=4}
@@ -290,3 +291,114 @@ T {3.3 V} 990 -365 0 0 0.2 0.2 {layer=4}
 T {3.30 V} 1090 -145 0 0 0.2 0.2 {layer=4}
 T {0 V} 1275 -105 0 0 0.2 0.2 {layer=4}
 T {3.3 V} 1500 -145 0 0 0.2 0.2 {layer=4}
+
+T {supply valid latch and output} 2000 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -400 0 0 {name=V1 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2060 -370 0 1 {name=l501 sig_type=std_logic lab=validb}
+C {lab_pin.sym} 2060 -430 0 1 {name=l502 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 -400 0 0 {name=l503 sig_type=std_logic lab=valid}
+C {lab_pin.sym} 2060 -400 0 1 {name=l504 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 -250 0 0 {name=V2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2060 -280 0 1 {name=l505 sig_type=std_logic lab=validb}
+C {lab_pin.sym} 2060 -220 0 1 {name=l506 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -250 0 0 {name=l507 sig_type=std_logic lab=valid}
+C {lab_pin.sym} 2060 -250 0 1 {name=l508 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -400 0 0 {name=V3 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2260 -370 0 1 {name=l509 sig_type=std_logic lab=steady}
+C {lab_pin.sym} 2260 -430 0 1 {name=l510 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -400 0 0 {name=l511 sig_type=std_logic lab=validb}
+C {lab_pin.sym} 2260 -400 0 1 {name=l512 sig_type=std_logic lab=vdd}
+T {XV3: once valid, holds the detector
+at steady until power-down or a core
+fault, so a supply step on a running
+macro does not take bias_ok down} 2200 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -50 0 0 {name=O1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1}
+C {lab_pin.sym} 2060 -20 0 1 {name=l513 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 2060 -80 0 1 {name=l514 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 -50 0 0 {name=l515 sig_type=std_logic lab=validb}
+C {lab_pin.sym} 2060 -50 0 1 {name=l516 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 100 0 0 {name=O2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2060 70 0 1 {name=l517 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 2060 130 0 1 {name=l518 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 100 0 0 {name=l519 sig_type=std_logic lab=validb}
+C {lab_pin.sym} 2060 100 0 1 {name=l520 sig_type=std_logic lab=vss}
+
+T {ramp age and integrator run} 2000 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 400 0 0 {name=A1 model=sg13_hv_pmos spiceprefix=X w=0.5u l=8u ng=1}
+C {lab_pin.sym} 2060 430 0 1 {name=l601 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 2060 370 0 1 {name=l602 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 400 0 0 {name=l603 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 2060 400 0 1 {name=l604 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 520 0 0 {name=A2 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2060 550 0 1 {name=l605 sig_type=std_logic lab=age}
+C {lab_pin.sym} 2060 490 0 1 {name=l606 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 2020 520 0 0 {name=l607 sig_type=std_logic lab=steady}
+C {lab_pin.sym} 2060 520 0 1 {name=l608 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 700 0 0 {name=A3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2060 670 0 1 {name=l609 sig_type=std_logic lab=age}
+C {lab_pin.sym} 2060 730 0 1 {name=l610 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 700 0 0 {name=l611 sig_type=std_logic lab=steady}
+C {lab_pin.sym} 2060 700 0 1 {name=l612 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2200 620 0 0 {name=A4 model=cap_cmim spiceprefix=X w=18u l=18u m=1 hide_texts=true}
+C {lab_pin.sym} 2200 590 0 0 {name=l613 sig_type=std_logic lab=age}
+C {lab_pin.sym} 2200 650 0 0 {name=l614 sig_type=std_logic lab=vss}
+T {XA4
+cap_cmim
+18u x 18u} 2215 625 0 0 0.2 0.2 {}
+T {XA1-XA4: about 30 nA into 0.5 pF while the
+detector sees a ramp. A 10 us ramp ends well
+before age crosses, so the integrator runs
+through it as before and start-up keeps its
+time. A ramp still running 25 us after the
+core came up holds the integrator in reset
+until valid, which clears its wind-up.} 2300 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2440 800 0 0 {name=A5 model=sg13_hv_pmos spiceprefix=X w=0.5u l=4u ng=1}
+C {lab_pin.sym} 2460 830 0 1 {name=l615 sig_type=std_logic lab=oldb}
+C {lab_pin.sym} 2460 770 0 1 {name=l616 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 800 0 0 {name=l617 sig_type=std_logic lab=age}
+C {lab_pin.sym} 2460 800 0 1 {name=l618 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2440 950 0 0 {name=A6 model=sg13_hv_nmos spiceprefix=X w=0.5u l=4u ng=1}
+C {lab_pin.sym} 2460 920 0 1 {name=l619 sig_type=std_logic lab=oldb}
+C {lab_pin.sym} 2460 980 0 1 {name=l620 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 950 0 0 {name=l621 sig_type=std_logic lab=age}
+C {lab_pin.sym} 2460 950 0 1 {name=l622 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 800 0 0 {name=A7 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2660 830 0 1 {name=l623 sig_type=std_logic lab=old}
+C {lab_pin.sym} 2660 770 0 1 {name=l624 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 800 0 0 {name=l625 sig_type=std_logic lab=oldb}
+C {lab_pin.sym} 2660 800 0 1 {name=l626 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 950 0 0 {name=A8 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2660 920 0 1 {name=l627 sig_type=std_logic lab=old}
+C {lab_pin.sym} 2660 980 0 1 {name=l628 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 950 0 0 {name=l629 sig_type=std_logic lab=oldb}
+C {lab_pin.sym} 2660 950 0 1 {name=l630 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2840 750 0 0 {name=R1 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1}
+C {lab_pin.sym} 2860 780 0 1 {name=l631 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 2860 720 0 1 {name=l632 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 750 0 0 {name=l633 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 2860 750 0 1 {name=l634 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2840 850 0 0 {name=R2 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1}
+C {lab_pin.sym} 2860 880 0 1 {name=l635 sig_type=std_logic lab=run}
+C {lab_pin.sym} 2860 820 0 1 {name=l636 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 2820 850 0 0 {name=l637 sig_type=std_logic lab=old}
+C {lab_pin.sym} 2860 850 0 1 {name=l638 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2840 1000 0 0 {name=R3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2860 970 0 1 {name=l639 sig_type=std_logic lab=run}
+C {lab_pin.sym} 2860 1030 0 1 {name=l640 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 1000 0 0 {name=l641 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 2860 1000 0 1 {name=l642 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 1000 0 0 {name=R4 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 3060 970 0 1 {name=l643 sig_type=std_logic lab=run}
+C {lab_pin.sym} 3060 1030 0 1 {name=l644 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 1000 0 0 {name=l645 sig_type=std_logic lab=old}
+C {lab_pin.sym} 3060 1000 0 1 {name=l646 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 800 0 0 {name=R5 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 3260 830 0 1 {name=l647 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 3260 770 0 1 {name=l648 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3220 800 0 0 {name=l649 sig_type=std_logic lab=run}
+C {lab_pin.sym} 3260 800 0 1 {name=l650 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3240 950 0 0 {name=R6 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 3260 920 0 1 {name=l651 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 3260 980 0 1 {name=l652 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 950 0 0 {name=l653 sig_type=std_logic lab=run}
+C {lab_pin.sym} 3260 950 0 1 {name=l654 sig_type=std_logic lab=vss}
