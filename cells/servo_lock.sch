@@ -91,9 +91,7 @@ T {XY1
 cap_cmim
 58u x 58u} -320 -420 0 0 0.2 0.2 {}
 T {XY1: 5 pF passes 150 nA
-while vdd ramps at 30 mV/us,
-and 50 nA on average for
-100 mVpp of 100 kHz ripple} -225 -330 0 0 0.2 0.2 {}
+while vdd ramps at 30 mV/us} -225 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 80 0 1 {name=Y2 model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1}
 N -240 110 -240 520 {lab=vss}
 N -240 80 -250 80 {lab=vss}
@@ -110,15 +108,16 @@ N -140 0 -240 0 {lab=qs}
 C {lab_wire.sym} -180 0 0 0 {name=l7 sig_type=std_logic lab=qs}
 T {XY2: takes the displacement current
 XY3: mirrors it against the reference} -300 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -60 -400 0 0 {name=Y4 model=sg13_hv_pmos spiceprefix=X w=0.5u l=2u ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 -400 0 0 {name=Y4 model=sg13_hv_pmos spiceprefix=X w=0.5u l=4u ng=1}
 N -40 -430 -40 -520 {lab=vdd}
 N -40 -400 -30 -400 {lab=vdd}
 N -30 -400 -30 -430 {lab=vdd}
 N -30 -430 -40 -430 {lab=vdd}
 N -80 -400 -110 -400 {lab=vpb}
 C {lab_pin.sym} -110 -400 0 0 {name=l8 sig_type=std_logic lab=vpb}
-T {XY4: quarter of a PMOS unit, about
-120 nA between ripple and ramp} -20 -480 0 0 0.2 0.2 {}
+T {XY4: an eighth of a PMOS unit, about
+60 nA, so a 100 us ramp to 3.6 V
+(180 nA) trips it clearly} -20 -480 0 0 0.2 0.2 {}
 N -40 -370 -40 50 {lab=steady}
 N -40 -160 240 -160 {lab=steady}
 C {lab_wire.sym} 180 -160 0 0 {name=l9 sig_type=std_logic lab=steady}
@@ -310,8 +309,8 @@ C {lab_pin.sym} 2220 -400 0 0 {name=l511 sig_type=std_logic lab=validb}
 C {lab_pin.sym} 2260 -400 0 1 {name=l512 sig_type=std_logic lab=vdd}
 T {XV3: once valid, holds the detector
 at steady until power-down or a core
-fault, so a supply step on a running
-macro does not take bias_ok down} 2200 -330 0 0 0.2 0.2 {}
+fault, so supply steps and ripple on a
+running macro do not take bias_ok down} 2200 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -50 0 0 {name=O1 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1}
 C {lab_pin.sym} 2060 -20 0 1 {name=l513 sig_type=std_logic lab=bias_ok}
 C {lab_pin.sym} 2060 -80 0 1 {name=l514 sig_type=std_logic lab=vdd}
