@@ -127,9 +127,10 @@ N 60 -70 60 520 {lab=vss}
 T {XY5
 cap_cmim
 10u x 10u} 75 -125 0 0 0.2 0.2 {}
-T {XY5: 0.15 pF, so the supply
-is called steady about 2 us
-after a ramp ends} 75 -50 0 0 0.2 0.2 {}
+T {XY5: 0.15 pF. The supply is
+called steady 7 to 12 us after
+a 100 us ramp ends, once qs
+has drained through XY2} 75 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 -400 0 0 {name=P12 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1}
 N 140 -430 140 -520 {lab=vdd}
 N 140 -370 140 -160 {lab=steady}
@@ -344,13 +345,14 @@ C {lab_pin.sym} 2200 650 0 0 {name=l614 sig_type=std_logic lab=vss}
 T {XA4
 cap_cmim
 18u x 18u} 2215 625 0 0 0.2 0.2 {}
-T {XA1-XA4: about 30 nA into 0.5 pF while the
-detector sees a ramp. A 10 us ramp ends well
-before age crosses, so the integrator runs
-through it as before and start-up keeps its
-time. A ramp still running 25 us after the
-core came up holds the integrator in reset
-until valid, which clears its wind-up.} 2300 380 0 0 0.2 0.2 {}
+T {XA1-XA4: charge age while the detector sees
+a ramp. A 10 us ramp ends before age crosses,
+so the integrator runs through it and start-up
+keeps its time. A ramp still running about
+20 us after the core came up (vdd 1.3 V at
+fast_hot, 2.3 V at slow_cold on a 100 us ramp)
+holds the integrator in reset until the ramp
+ends, which clears the wind-up from low vdd.} 2300 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2440 800 0 0 {name=A5 model=sg13_hv_pmos spiceprefix=X w=0.5u l=4u ng=1}
 C {lab_pin.sym} 2460 830 0 1 {name=l615 sig_type=std_logic lab=oldb}
 C {lab_pin.sym} 2460 770 0 1 {name=l616 sig_type=std_logic lab=vdd}
