@@ -15,8 +15,8 @@ set num_threads=1
 * few-ns bias_ok peak read 0.0003 of vddl low at fast_hot, a fifth of the margin it had before
 * the down-shifter was mended.
 save v(out) i(Vdd) v(bias_ok) v(vddl) v(en) v(ready) v(vmid) v(bias_en) v(release)
-* one tail unit in the replica and in each wave equivalent but L1, whose extracted devices have
-* no stable names
+* one tail unit in the replica and in each wave equivalent but the drawn L1, whose extracted
+* devices Magic numbers in the order it finds them
 save @n.xdut.xbody.xc1.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
 save @n.xdut.xbody.xl2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
 save @n.xdut.xbody.xc2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
