@@ -321,42 +321,60 @@ class ClockGap(unittest.TestCase):
 
 
 class ClockSpur(unittest.TestCase):
-    """benches/spur.inc, run by ngspice on known tones around a 50 mV fundamental."""
+    """benches/spur.inc, run by ngspice on known tones beside a 50 mV, 50 kHz fundamental."""
 
-    def spurs(self, below, clock, above):
-        deck = f"""* known spurs
-Vmid vmid 0 1.65
-Vfund a vmid sin(0 0.05 50k)
-Vbelow b a sin(0 {below} 950k)
-Vclock c b sin(0 {clock} 1meg)
-Vabove out c sin(0 {above} 1.05meg)
-Rload out 0 1k
-.control
-tran 20n 80u 38u
-.endc
-.include {os.path.join(ROOT, "benches", "spur.inc")}
-.end
-"""
+    def spurs(self, tones, node="out"):
+        sources, previous = [], "a"
+        for number, (frequency, amplitude) in enumerate(tones):
+            following = node if number == len(tones) - 1 else f"t{number}"
+            sources.append(f"Vtone{number} {following} {previous} sin(0 {amplitude} {frequency})")
+            previous = following
+        deck = "\n".join(["* known spurs", "Vmid vmid 0 1.65", "Vfund a vmid sin(0 0.05 50k)", *sources,
+                          f"Rload {node} 0 1k", ".control", "tran 20n 80u 38u", ".endc",
+                          f".include {os.path.join(ROOT, 'benches', 'spur.inc')}", ".end", ""])
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "spur.sp")
             with open(path, "w") as handle:
                 handle.write(deck)
             result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        return {name: float(value) for name, value in
-                (line.split(" = ") for line in result.stdout.splitlines() if line.startswith("spur_"))}
+        figures = {}
+        for line in result.stdout.splitlines():
+            if line.startswith("spur_"):
+                name, _, value = line.partition(" = ")
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    pass
+        return figures
 
-    def expect(self, figures, below, clock, above):
-        for name, amplitude in (("below", below), ("clock", clock), ("above", above)):
-            self.assertAlmostEqual(figures[f"spur_{name}_db"], 20 * math.log10(0.05 / amplitude), delta=0.05)
-        self.assertAlmostEqual(figures["spur_db"], 20 * math.log10(0.05 / max(below, clock, above)), delta=0.05)
+    def distance(self, amplitude):
+        return 20 * math.log10(0.05 / amplitude)
 
-    def test_clock_is_worst(self):
-        self.expect(self.spurs(50e-6, 100e-6, 25e-6), 50e-6, 100e-6, 25e-6)
+    def test_divided_clock_line_is_worst(self):
+        figures = self.spurs([(500e3, 178e-6), (1.5e6, 20e-6), (1e6, 5e-6)])
+        self.assertAlmostEqual(figures["spur_db"], self.distance(178e-6), delta=0.05)
+        self.assertEqual(figures["spur_worst_khz"], 500)
+        self.assertAlmostEqual(figures["spur_divided_db"], self.distance(178e-6), delta=0.05)
+        self.assertAlmostEqual(figures["spur_clock_db"], self.distance(5e-6), delta=0.1)
 
-    def test_each_side_is_worst(self):
-        self.expect(self.spurs(200e-6, 50e-6, 10e-6), 200e-6, 50e-6, 10e-6)
-        self.expect(self.spurs(10e-6, 50e-6, 200e-6), 10e-6, 50e-6, 200e-6)
+    def test_either_order_picks_the_larger(self):
+        figures = self.spurs([(500e3, 20e-6), (1.55e6, 178e-6)])
+        self.assertAlmostEqual(figures["spur_db"], self.distance(178e-6), delta=0.05)
+        self.assertEqual(figures["spur_worst_khz"], 1550)
+        self.assertAlmostEqual(figures["spur_divided_db"], self.distance(20e-6), delta=0.05)
+
+    def test_grid_ends(self):
+        top = self.spurs([(2e6, 100e-6), (450e3, 10e-6)])
+        self.assertEqual(top["spur_worst_khz"], 2000)
+        # 25 grid points a period read the top line 0.6% low
+        self.assertAlmostEqual(top["spur_db"], self.distance(100e-6), delta=0.1)
+        # the signal's sixth harmonic belongs to the distortion, not to the spurs
+        bottom = self.spurs([(300e3, 500e-6), (350e3, 10e-6)])
+        self.assertEqual(bottom["spur_worst_khz"], 350)
+        self.assertAlmostEqual(bottom["spur_db"], self.distance(10e-6), delta=0.05)
+
+    def test_missing_output_gives_no_figure(self):
+        self.assertNotIn("spur_db", self.spurs([(500e3, 178e-6)], node="elsewhere"))
 
 
 def held_recovery(a, b, kick=-0.01, before=6, after=8, rest=2.47):
