@@ -44,13 +44,15 @@ cnbb nbb 0 200f
 save i(vtma) i(vtmb) v(vddb)
 tran 2n 25u 0 5n
 
-* final tail currents, then the last exit from the 5% band around them
+* final tail current of case A, then the last exit from the 5% band around it. Case B is held
+* to case A's current, not its own, so that a servo that never starts in B cannot read as
+* settled at its reset level.
 let ia = i(vtma)/tail_units
 let ib = i(vtmb)/tail_units
 meas tran ia_fin avg ia from=24u to=25u
 meas tran ib_fin avg ib from=24u to=25u
 let ea = abs(ia/ia_fin - 1)
-let eb = abs(ib/ib_fin - 1)
+let eb = abs(ib/ia_fin - 1)
 meas tran ta_last when ea=0.05 fall=last
 meas tran tb_last when eb=0.05 fall=last
 

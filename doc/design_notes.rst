@@ -319,10 +319,37 @@ through the whole ramp, because the supply ramp detector holds it, and rises onl
 while the tails climbed to 16 uA at 85 us against 5.46 uA locked. The enable timer in
 servo_lock charges from the current comparator's own output (okb) and not from bias_ok, so the
 ramp detector, which only enters the NOR that drives bias_ok, never holds the integrator in
-reset. The fix we expect is to start the enable timer from bias_ok itself, so that the
-integrator stays at its reset level until the ramp ends. It was not built or run in this
-round; the startup bench's 10 us ramp at slow_cold (4.22 us against 5 us now) is the case it
-must not break.
+reset.
+
+The supply ramp detector in servo_lock compares the displacement current of a 5 pF capacitor
+from vdd with a reference, now 60 nA instead of 120 nA (XY4 4 um long), so that the 100 us
+ramp, which draws 150 to 180 nA, trips it clearly at every corner. With 120 nA the fast_hot
+ramp tripped it only weakly and the supply was called valid at about 92 us, before the ramp
+ended. Its capacitor XY5 is 0.15 pF instead of 0.5 pF, so that it releases sooner, and even so
+it calls the supply steady 7 to 12 us after a 100 us ramp ends, because its diode node must
+drain first. Once the core is ok and the detector is quiet, the NOR of the two drives a node
+valid, from which an inverter drives bias_ok, and a PMOS (XV3) then holds the detector at
+steady until power-down or a core fault. A step of 0.3 V in 10 us has the same slope as the
+100 us ramp, so without the latch a running macro would lose ready on a line step.
+
+We first held the integrator in reset for the whole ramp, from the valid node. On a copy of
+the startup bench with the bias cell alone at slow_cold, the detector released only about
+13 us after the 10 us ramp ended and the tails sat at their reset level, 91.6% of the locked
+current, which would have broken the start-up row. The enable timer now runs while the core is
+ok and the ramp is younger than about 20 us (XA1 to XA8, XR1 to XR6). A 10 us ramp ends before
+that mark, so the servo runs through it and the start-up keeps its 4.22 us at slow_cold. On a
+100 us ramp the integrator is held in reset from about 36 us (fast_hot) or 76 us (slow_cold)
+until the ramp ends, which clears the wind-up from a low supply. In a copy of the wake_ramp
+bench at fast_hot the tails stood 5.6% high at 100 us and were within 0.5% by 115 us, where
+they had stood 182% high at 86 us before. ready now follows a valid output by 2.948, 2.933
+and 2.963 us at tt, slow_cold and fast_hot (wake_ramp, design runs of a25445a and, at
+fast_hot, 9a424c1; 1269, 1514 and 1949 s). The row ready_after_valid is met at every corner,
+and slow_cold ran to its end without a "timestep too small".
+
+The supply_step bench wakes the filter with the input at vmid and steps vdd by 0.3 V in
+10 us (3.0 to 3.3 V at tt and slow_cold, 3.3 to 3.6 V at fast_hot). ready never fell, and
+out - vmid was back within 0.5 mV of its final value 0.275, 0.245 and 0.365 us after the
+step's end (design runs of a25445a, 883, 791 and 636 s).
 
 Under eight mismatch samples at tt the packet servo's replica gain spreads from 0.99648 to
 1.0009, 0.16% one sigma, against 0.36% for the first cut and the 0.2% aimed at (gmr bench,
@@ -330,10 +357,19 @@ design run, seed 1). The tails spread from 3.645 to 3.906 uA, because each sampl
 asks for its own current, and a separate loaded stage from 0.9868 to 1.0095 (0.82% one
 sigma), which is that stage's own mismatch and not the servo's.
 
-A lock detector on the replica error, which the second review proposed, is not built: 1% of
-tail current is about 1 mV of update on vh, below a plain comparator's offset. The
-servo's settling is covered by the sequencer's count after bias_ok and by the settling, gap and
-ramp rows, and the pending list carries the detector.
+A lock detector on the replica error, which the second review proposed, is not built yet.
+The wake bench now saves one tail unit in the replica and in C1, L2 and C2 (L1 is simulated
+from its extraction, whose devices have no stable names), and the row tails_before_ready
+holds ready until the last of them is within 1% of its final value for good, on a
+clock-period mean. ready rose 8.07 us after that at tt and 5.81 us after it at fast_hot
+(wake, design runs of a25445a). The same record shows why a detector of alternating decisions
+would not serve: the replica tail's 1 us mean approached its final value from one side
+(+2.67, +1.56, +1.10, +0.58, +0.32, +0.19 and +0.07% at successive microseconds from 7 us) and
+then alternated by 0.03%, which is the sampler's ripple and not the error. Alternation
+therefore shows only well inside the 1% band. A window on the error needs about 0.5 mV of
+resolution on vh at each update, which calls for an auto-zeroed comparator and a counter.
+Neither was designed or simulated. Until then ready waits out the sequencer's counts after
+bias_ok, and the pending list carries the detector.
 
 The 1 TOhm node shunt (rshunt) is no longer needed by the operating points that it was added
 for: the ac bench solved its power-down and awake points at slow_cold without it (design run).
