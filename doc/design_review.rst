@@ -438,7 +438,15 @@ of the wave network. It found no new serious fault in the low-pass as built, and
      - moderate
      - A supply-step bench with two project rows: ready stays high, and out - vmid is back
        within 0.5 mV within 20 us of the step's end.
-     - rows supply_step_ready and supply_step_settle at every corner.
+     - rows supply_step_ready and supply_step_resettle at every corner (supply_step bench).
+   * - Found while building the ramp fix: the startup bench took case B's final current from
+       its own last microsecond, so a servo that never started in the ramp case would read as
+       settled at its reset level. A trial that held the integrator through the whole ramp
+       read -0.416 us that way.
+     - moderate
+     - Case B is now held to case A's final current, which the same cell reaches at the same
+       supply within 0.12%.
+     - row bias_startup at every corner (startup bench at tt after the change, design run).
    * - Lesser: a trim code changed while running steps x when an off unit's floating plate
        is switched in.
      - minor
