@@ -18,10 +18,11 @@ def tone(f0, amplitudes, span, step, offset=1.65, phase=0.3):
     return time, values
 
 
-def write(path, time, values):
+def write(path, time, *columns):
+    """A wrdata file: each value column follows its own copy of the time."""
     with open(path, "w") as handle:
-        for t, v in zip(time, values):
-            handle.write(f" {t:.12e}  {v:.12e}\n")
+        for row in zip(time, *columns):
+            handle.write("".join(f" {row[0]:.12e}  {v:.12e}" for v in row[1:]) + "\n")
 
 
 class Harmonics(unittest.TestCase):
@@ -290,9 +291,7 @@ class ClockGap(unittest.TestCase):
         time, out, ready = self.waves()
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "clock_gap.txt")
-            with open(path, "w") as handle:
-                for t, v, r in zip(time, out, ready):
-                    handle.write(f" {t:.12e}  {v:.12e}  {t:.12e}  {r:.12e}\n")
+            write(path, time, out, ready)
             result = self.run_gap(path)
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -503,9 +502,7 @@ class SupplyStep(unittest.TestCase):
         time, out, ready = self.waves()
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "supply_step.txt")
-            with open(path, "w") as handle:
-                for t, v, r in zip(time, out, ready):
-                    handle.write(f" {t:.12e}  {v:.12e}  {t:.12e}  {r:.12e}\n")
+            write(path, time, out, ready)
             result = self.run_step(path)
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
