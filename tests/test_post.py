@@ -574,9 +574,7 @@ class LockMargin(unittest.TestCase):
         time, ready, tails = self.waves()
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "wake_tails.txt")
-            with open(path, "w") as handle:
-                for k, t in enumerate(time):
-                    handle.write("".join(f" {t:.12e}  {v:.12e}" for v in [ready[k]] + [c[k] for c in tails]) + "\n")
+            write(path, time, ready, *tails)
             result = self.run_lock(path)
             wrong = self.run_lock(path, "3")
         self.assertEqual(result.returncode, 0, result.stderr)
