@@ -346,6 +346,18 @@ and 2.963 us at tt, slow_cold and fast_hot (wake_ramp, design runs of a25445a an
 fast_hot, 9a424c1; 1269, 1514 and 1949 s). The row ready_after_valid is met at every corner,
 and slow_cold ran to its end without a "timestep too small".
 
+In the full CI run of b40d0a8, after the shared vddl detector and the servo's own sink line
+were merged, wake_ramp at slow_cold stopped with "timestep too small" at 58.70 us, during the
+ramp with vdd at 1.73 V, naming node out. Copies of that deck cut at 60 us (design runs
+outside signoff) narrowed it down. With the servo's sinks back on vgn it stopped at the same
+time, naming node clk. With the three shifters of 59191f2, each with its own vddl detector,
+and the sink line kept, it ran past 58.8 us. In the failing run every saved node moved
+smoothly up to the stop (out 1.691 V, vmid 0.865 V, vgn 0.708 V, nb 0.211 V, the logic lines
+at their rails, the servo's windows closed) and the step fell from about 3 ns to 2.5e-20 s at
+once, so no device has been found that switches there. The stop follows the netlist of the
+shared detector rather than a failure that the saved nodes show. The row stands on the
+pending list with its tt and fast_hot figures.
+
 The supply_step bench wakes the filter with the input at vmid and steps vdd by 0.3 V in
 10 us (3.0 to 3.3 V at tt and slow_cold, 3.3 to 3.6 V at fast_hot). ready never fell, and
 out - vmid was back within 0.5 mV of its final value 0.275, 0.245 and 0.365 us after the
