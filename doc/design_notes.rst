@@ -353,7 +353,7 @@ outside signoff) narrowed it down. With the servo's sinks back on vgn it stopped
 time, naming node clk. With the three shifters of 59191f2, each with its own vddl detector,
 and the sink line kept, it ran past 58.8 us. In the failing run every saved node moved
 smoothly up to the stop (out 1.691 V, vmid 0.865 V, vgn 0.708 V, nb 0.211 V, the logic lines
-at their rails, the servo's windows closed) and the step fell from about 3 ns to 2.5e-20 s at
+at their rails) and the step fell from about 3 ns to 2.5e-20 s at
 once, so no device has been found that switches there. The stop follows the netlist of the
 shared detector rather than a failure that the saved nodes show. The row stands on the
 pending list with its tt and fast_hot figures.
