@@ -447,6 +447,14 @@ of the wave network. It found no new serious fault in the low-pass as built, and
      - Case B is now held to case A's final current, which the same cell reaches at the same
        supply within 0.12%.
      - row bias_startup at every corner (startup bench at tt after the change, design run).
+   * - After the shared vddl detector was merged, the vdd-ramp bench at slow_cold stopped
+       with "timestep too small" at 58.70 us, during the ramp, so the row ready_after_valid
+       has no figure there (full CI run of b40d0a8).
+     - moderate
+     - None yet. The same deck with each shifter's own detector ran past the stop, and with
+       the servo's sinks back on vgn it stopped at the same time; no device switching at that
+       time was found. The row stands on the pending list.
+     - row ready_after_valid; the cut copies of the deck in the design notes.
    * - Lesser: a trim code changed while running steps x when an off unit's floating plate
        is switched in.
      - minor
