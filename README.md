@@ -35,7 +35,7 @@ does not depend on the clock's duty and holds its state while the clock stops.
 
 Every block is simulated as transistors. The L1 wave equivalent is drawn, and its extracted
 layout stands in the filter; the other blocks are schematics with estimated wire loads. The
-figures come from one `bash .ci/run` on a clean clone of commit b40d0a8, which took 50 minutes
+figures come from one `bash .ci/run` on a clean clone of commit ae57811, which took 51 minutes
 on 8 cores. Rows in bold are not met, and signoff/pending gives the reason for each.
 
 | Row | Limit | tt | slow_cold | fast_hot |
@@ -53,7 +53,7 @@ on 8 cores. Rows in bold are not met, and signoff/pending gives the reason for e
 | loop C1 to L2 gain margin (dB) | at least 6 | 7.4 | 7.3 | 7.5 |
 | loop L2 to C2 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.1 |
 | servo phase margin (deg) | at least 45 | 69.2 | 53.1 | 68.4 |
-| bias start-up (us) | at most 5 | 3.41 | 4.22 | 3.20 |
+| bias start-up (us) | at most 5 | 3.41 | 4.23 | 3.20 |
 | model cutoff against the transistors (%), real-number model | at most 3 | 0.18 | 0.16 | 0.36 |
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
 | sequencer routed setup slack at slow, hold slack at fast (ns), 5% derate | at least 0 | 8.846, 0.116 | | |
