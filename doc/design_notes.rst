@@ -615,6 +615,12 @@ The filter's runs added up to 21,067 core-seconds (from each run folder's file t
 even with wake_ramp started first and the cores never idle the run would take 44 minutes on
 8 cores. Reaching 30 minutes needs about a third less simulation, not a better order.
 
+The full runs of b40d0a8 and ae57811 took 3017 and 3056 s on 8 cores with nothing else on the
+machine for most of them. Both are shorter than they will be once the vdd-ramp bench runs
+whole at slow_cold, because that run stopped after 341 s. In the run of b40d0a8 the filter's
+runs added up to 18,332 core-seconds. wake_ramp took 1285 s at tt and fast_hot, wake 769 to
+839 s, the new supply_step bench 631 to 700 s, thd 450 to 508 s and clock_gap 450 to 505 s.
+
 Crossings
 ---------
 
