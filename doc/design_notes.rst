@@ -354,9 +354,13 @@ time, naming node clk. With the three shifters of 59191f2, each with its own vdd
 and the sink line kept, it ran past 58.8 us. In the failing run every saved node moved
 smoothly up to the stop (out 1.691 V, vmid 0.865 V, vgn 0.708 V, nb 0.211 V, the logic lines
 at their rails) and the step fell from about 3 ns to 2.5e-20 s at
-once, so no device has been found that switches there. The stop follows the netlist of the
-shared detector rather than a failure that the saved nodes show. The row stands on the
-pending list with its tt and fast_hot figures.
+once, so no device has been found that switches there. Two smaller changes to the shared
+detector each let the cut deck run past 58.8 us as well: the estimated loads on present and
+absent back at 3 fF and none, or the vddl discharge's gate on the weak sense node as before.
+Neither change touches a node that moves at 58.70 us, so the stop looks like a numerical
+event that any small change to the netlist moves, not a device that fails there. None of the
+three copies was run to the end of the record. The row stands on the pending list with its tt
+and fast_hot figures.
 
 The supply_step bench wakes the filter with the input at vmid and steps vdd by 0.3 V in
 10 us (3.0 to 3.3 V at tt and slow_cold, 3.3 to 3.6 V at fast_hot). ready never fell, and
