@@ -322,7 +322,7 @@ class ClockGap(unittest.TestCase):
 class ClockSpur(unittest.TestCase):
     """benches/spur.inc, run by ngspice on known tones beside a 50 mV, 50 kHz fundamental."""
 
-    def spurs(self, tones, node="out"):
+    def spurs(self, tones, node="out", runs=True):
         sources, previous = [], "a"
         for number, (frequency, amplitude) in enumerate(tones):
             following = node if number == len(tones) - 1 else f"t{number}"
@@ -336,6 +336,8 @@ class ClockSpur(unittest.TestCase):
             with open(path, "w") as handle:
                 handle.write(deck)
             result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+        if runs:
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         figures = {}
         for line in result.stdout.splitlines():
             if line.startswith("spur_"):
@@ -373,7 +375,7 @@ class ClockSpur(unittest.TestCase):
         self.assertAlmostEqual(bottom["spur_db"], self.distance(10e-6), delta=0.05)
 
     def test_missing_output_gives_no_figure(self):
-        self.assertNotIn("spur_db", self.spurs([(500e3, 178e-6)], node="elsewhere"))
+        self.assertNotIn("spur_db", self.spurs([(500e3, 178e-6)], node="elsewhere", runs=False))
 
 
 def held_recovery(a, b, kick=-0.01, before=6, after=8, rest=2.47):
