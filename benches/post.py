@@ -122,6 +122,37 @@ def settle_time(time, values, start, end, tolerance, final_span):
     return last_out - start, final
 
 
+def final_drift(time, values, end, span):
+    """Mean of the final span's second half less the mean of its first half.
+
+    A final value is only as good as the wave's stillness around it; a span of whole
+    periods of the chopper phase in each half keeps its ripple out of the difference.
+    """
+    half = span / 2
+    first = [v for t, v in zip(time, values) if end - span <= t < end - half]
+    second = [v for t, v in zip(time, values) if end - half <= t <= end]
+    if not first or not second:
+        raise WaveError("no samples in a half of the final span")
+    return sum(second) / len(second) - sum(first) / len(first)
+
+
+def wake_settle(time, out, ready, level, start, end, tolerance, final_span, period):
+    """Settling from the release of power-down, and ready against the settled output.
+
+    The final value is the clock-period mean over the final span, which must be still to a
+    tenth of the tolerance. Returns the settling time from start, the time from the output
+    entering its band to ready rising (negative when ready is early) and the drift.
+    """
+    mean_time, mean_value = period_mean(time, out, period, period / 200)
+    seconds, _ = settle_time(mean_time, mean_value, start, end, tolerance, final_span)
+    drift = final_drift(time, out, end, final_span)
+    if abs(drift) > tolerance / 10:
+        raise WaveError(f"the output still moves by {drift * 1e3:.4f} mV over the final span")
+    after = [(t, v) for t, v in zip(time, ready) if t >= start]
+    rise = first_rise([t for t, _ in after], [v for _, v in after], level)
+    return seconds, rise - (start + seconds), drift
+
+
 def first_rise(time, values, level):
     """Time of the first rising crossing of level, interpolated."""
     for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
@@ -274,7 +305,7 @@ def servo_margin(held, kick_from):
 
 def main(argv):
     if len(argv) < 3:
-        raise WaveError("usage: post.py thd|psrr|settle|ready|gap|servo|step|lock FILE [options]")
+        raise WaveError("usage: post.py thd|psrr|wake|ready|gap|servo|step|lock FILE [options]")
     kind, path = argv[1], argv[2]
     time, columns = read_wrdata(path)
     if kind == "thd":
@@ -288,13 +319,17 @@ def main(argv):
         f0, periods, peak = float(argv[3]), int(argv[4]), float(argv[5])
         amplitude = harmonics(time, columns[0], f0, periods, 1)[0]
         print(f"psrr_100k_db = {20 * math.log10(peak / amplitude):.2f}")
-    elif kind == "settle":
-        # post.py settle FILE START END TOLERANCE FINAL_SPAN CLOCK_PERIOD
-        start, end, tolerance, span, period = (float(v) for v in argv[3:8])
-        mean_time, mean_value = period_mean(time, columns[0], period, period / 200)
-        seconds, final = settle_time(mean_time, mean_value, start, end, tolerance, span)
+    elif kind == "wake":
+        # post.py wake FILE LOGIC_SUPPLY START END TOLERANCE FINAL_SPAN CLOCK_PERIOD: out, then ready
+        supply, start, end, tolerance, span, period = (float(v) for v in argv[3:9])
+        if len(columns) < 2:
+            raise WaveError("wake needs the output and ready columns")
+        seconds, margin, drift = wake_settle(time, columns[0], columns[1], supply / 2, start, end,
+                                             tolerance, span, period)
         ripple = [v for t, v in zip(time, columns[0]) if end - span <= t <= end]
         print(f"settle_us = {seconds * 1e6:.3f}")
+        print(f"ready_valid_us = {margin * 1e6:.3f}")
+        print(f"final_drift_mv = {drift * 1e3:.4f}")
         print(f"ripple_mvpp = {(max(ripple) - min(ripple)) * 1e3:.3f}")
     elif kind == "ready":
         # post.py ready FILE LOGIC_SUPPLY TOLERANCE FINAL_SPAN CLOCK_PERIOD: out, then ready

@@ -97,6 +97,93 @@ class Settle(unittest.TestCase):
             post.settle_time(time, values, 5e-6, 40e-6, 0.5e-3, 2e-6)
 
 
+class Wake(unittest.TestCase):
+    """Settling from the release, judged against a final span that must be still."""
+
+    release, start, end, span = 10e-6, 2e-6, 52e-6, 12e-6
+
+    def waves(self, tau, ready_at, drift=0.0, ripple=0.0):
+        time = [k * 10e-9 for k in range(int(60e-6 / 10e-9) + 1)]
+        out, ready = [], []
+        for t in time:
+            value = 1.65
+            if t > self.release:
+                value = 1.70 - 0.05 * math.exp(-(t - self.release) / tau)
+            if t > self.end - self.span:
+                value += drift * (t - (self.end - self.span)) / self.span
+            value += ripple * math.sin(2 * math.pi * 500e3 * t)
+            out.append(value)
+            ready.append(1.2 if t >= ready_at else 0.0)
+        return time, out, ready
+
+    def expected(self, tau, period=1e-6):
+        # the trailing clock-period mean of 0.05 exp(-t/tau) reaches 0.5 mV at this time
+        scale = 0.05 * tau / period * (math.exp(period / tau) - 1)
+        return self.release + tau * math.log(scale / 0.5e-3) - self.start
+
+    def figures(self, tau, ready_at, **extra):
+        time, out, ready = self.waves(tau, ready_at, **extra)
+        return post.wake_settle(time, out, ready, 0.6, self.start, self.end, 0.5e-3, self.span, 1e-6)
+
+    def test_known_settling_and_ready_in_both_orders(self):
+        seconds, margin, drift = self.figures(2e-6, 30e-6)
+        self.assertAlmostEqual(seconds, self.expected(2e-6), delta=20e-9)
+        self.assertAlmostEqual(margin, 30e-6 - self.start - self.expected(2e-6), delta=20e-9)
+        self.assertLess(abs(drift), 1e-6)
+        _, early, _ = self.figures(2e-6, 15e-6)
+        self.assertAlmostEqual(early, 15e-6 - self.start - self.expected(2e-6), delta=20e-9)
+        self.assertLess(early, 0)
+
+    def test_twice_the_time_constant(self):
+        fast, _, _ = self.figures(1.5e-6, 40e-6)
+        slow, _, _ = self.figures(3e-6, 40e-6)
+        self.assertAlmostEqual(fast, self.expected(1.5e-6), delta=20e-9)
+        self.assertAlmostEqual(slow, self.expected(3e-6), delta=20e-9)
+
+    def test_moving_final_span_fails(self):
+        # inside the band all through the span, but 0.06 mV apart from half to half
+        with self.assertRaises(post.WaveError):
+            self.figures(2e-6, 30e-6, drift=0.12e-3)
+        seconds, _, drift = self.figures(2e-6, 30e-6, drift=0.08e-3)
+        self.assertAlmostEqual(drift, 0.04e-3, delta=1e-6)
+
+    def test_chopper_ripple_is_not_drift(self):
+        _, _, drift = self.figures(2e-6, 30e-6, ripple=0.1e-3)
+        self.assertLess(abs(drift), 1e-6)
+
+    def test_ready_never_rises_fails(self):
+        time, out, _ = self.waves(2e-6, 30e-6)
+        with self.assertRaises(post.WaveError):
+            post.wake_settle(time, out, [0.0] * len(time), 0.6, self.start, self.end, 0.5e-3, self.span, 1e-6)
+
+    def run_wake(self, path):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "wake", path,
+                               "1.2", "2e-6", "52e-6", "0.5e-3", "12e-6", "1e-6"],
+                              capture_output=True, text=True)
+
+    def test_wake_command(self):
+        time, out, ready = self.waves(2e-6, 30e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "wake.txt")
+            write(path, time, out, ready)
+            result = self.run_wake(path)
+            write(path, time, out)
+            single = self.run_wake(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["settle_us"]), self.expected(2e-6) * 1e6, delta=0.02)
+        self.assertAlmostEqual(float(figures["ready_valid_us"]),
+                               (30e-6 - self.start - self.expected(2e-6)) * 1e6, delta=0.02)
+        self.assertNotEqual(single.returncode, 0)
+        self.assertEqual(single.stdout, "")
+
+    def test_garbled_and_missing_fail(self):
+        self.assertNotEqual(self.run_wake("/nonexistent/wake.txt").returncode, 0)
+        result = self.run_wake(os.path.join(HERE, "cases", "supply_step_garbled.txt"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
 class Files(unittest.TestCase):
     def run_post(self, *args):
         return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), *args],
