@@ -276,15 +276,22 @@ def lock_margin(time, ready, tails, level, start, end, tolerance, final_span, pe
 def servo_margin(held, kick_from):
     """Phase margin of the sampled servo from its held values around a test kick.
 
-    held holds vh once per update. The kick is the largest step at or after index kick_from.
-    The recovery is fitted by e[n+1] = e[n] - a e[n] - b e[n-1], taking the level before the
-    kick as the loop's rest point, and the loop gain L(z) = (a z + b) / (z (z - 1)) is then
-    swept round the unit circle. Returns the margin in degrees, a and b.
+    held holds vh once per update. The kick is the first step from index kick_from - 1 on
+    that reaches a quarter of the largest there: a loop that takes out more than the whole
+    error (a > 1) steps back by more than the kick, so the largest step need not be the kick.
+    The servo must be still before it. The recovery is fitted by
+    e[n+1] = e[n] - a e[n] - b e[n-1], taking the level before the kick as the loop's rest
+    point, and the loop gain L(z) = (a z + b) / (z (z - 1)) is then swept round the unit
+    circle. Returns the margin in degrees, a and b.
     """
     if kick_from < 1 or kick_from > len(held) - 4:
         raise WaveError("too few held values around the kick")
     steps = [b - a for a, b in zip(held, held[1:])]
-    kick = max(range(kick_from - 1, len(steps) - 2), key=lambda k: abs(steps[k]))
+    window = range(kick_from - 1, len(steps) - 2)
+    largest = max(abs(steps[k]) for k in window)
+    kick = next(k for k in window if abs(steps[k]) >= largest / 4)
+    if kick > 0 and abs(steps[kick - 1]) > abs(steps[kick]) / 10:
+        raise WaveError("the servo still moved before the kick")
     rest = held[kick]
     e0, e1, e2 = (held[kick + n] - rest for n in (1, 2, 3))
     if e0 == 0:

@@ -512,6 +512,19 @@ class ServoMargin(unittest.TestCase):
         margin, _, _ = post.servo_margin(held, 4)
         self.assertAlmostEqual(margin, 60.0, delta=0.05)
 
+    def test_overshooting_recovery_is_not_the_kick(self):
+        # a > 1: the first recovery step is larger than the kick itself
+        margin, a, b = post.servo_margin(held_recovery(1.4, 0.05), 3)
+        self.assertAlmostEqual(a, 1.4, delta=1e-9)
+        self.assertAlmostEqual(b, 0.05, delta=1e-9)
+        self.assertLess(margin, 45)
+
+    def test_servo_still_moving_before_the_kick_fails(self):
+        held = held_recovery(0.5, 0.0)
+        held = [v + 0.03 * 0.7 ** k for k, v in enumerate(held)]
+        with self.assertRaises(post.WaveError):
+            post.servo_margin(held, 3)
+
     def test_unstable_loop_has_no_margin(self):
         margin, _, _ = post.servo_margin(held_recovery(2.5, 0.0, kick=-0.001, after=4), 3)
         self.assertEqual(margin, 0.0)
