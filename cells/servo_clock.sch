@@ -400,18 +400,14 @@ N 3030 -460 3030 -490 {lab=vdd}
 N 3030 -490 3020 -490 {lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 340 0 0 {name=D10 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
 N 3020 340 3030 340 {lab=vss}
-N 3030 340 3030 460 {lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 460 0 0 {name=D11 model=sg13_hv_nmos spiceprefix=X w=2.5u l=1u ng=1}
+N 3030 340 3060 340 {lab=vss}
+N 3060 340 3060 560 {lab=vss}
+C {sg13g2_pr/rppd.sym} 3020 460 0 0 {name=D11 model=rppd spiceprefix=X w=0.5u l=600u body=vss value=312k}
 N 3020 490 3020 560 {lab=vss}
-N 3020 460 3030 460 {lab=vss}
-N 3030 460 3030 490 {lab=vss}
-N 3030 490 3020 490 {lab=vss}
 N 2980 -460 2940 -460 {lab=k1}
 N 2940 -460 2940 -100 {lab=k1}
 N 2940 -100 2940 340 {lab=k1}
 N 2940 340 2980 340 {lab=k1}
-N 2980 460 2950 460 {lab=vgd}
-C {lab_pin.sym} 2950 460 0 0 {name=l42 sig_type=std_logic lab=vgd}
 N 3020 -430 3020 -100 {lab=dl2}
 N 3020 -100 3020 310 {lab=dl2}
 N 3020 -100 3160 -100 {lab=dl2}
@@ -420,16 +416,18 @@ N 3020 370 3020 430 {lab=dn2}
 C {lab_wire.sym} 3020 400 0 0 {name=l44 sig_type=std_logic lab=dn2}
 T {XD9, XD10:
 delay inverter} 3040 -300 0 0 0.2 0.2 {}
-T {XD11: 0.5 uA} 3040 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3160 460 0 0 {name=D12 model=cap_cmim spiceprefix=X w=4.5u l=4.5u}
+T {XD11: 312 kOhm, so the
+window is an RC and
+not a core-current ramp} 3040 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3160 460 0 0 {name=D12 model=cap_cmim spiceprefix=X w=18.25u l=18.25u}
 N 3160 490 3160 560 {lab=vss}
 N 3160 -100 3160 430 {lab=dl2}
 N 3160 -100 3320 -100 {lab=dl2}
-T {XD12: 30 fF, the
+T {XD12: 0.5 pF, the
 window ends inside
 the 400 ns high time
 of a 40/60 clock
-at every corner} 3180 160 0 0 0.2 0.2 {}
+(278 ns at slow_cold)} 3180 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 -460 0 0 {name=D13 model=sg13_hv_pmos spiceprefix=X w=0.5u l=1u ng=1}
 N 3380 -490 3380 -560 {lab=vdd}
 N 3380 -460 3390 -460 {lab=vdd}
@@ -953,9 +951,9 @@ T {750 ns
 0
 3.3} 870 750 0 0 0.2 0.2 {layer=4}
 T {XD17 and XD18 carry 0.46 uA and vgd sits at 0.63 V. The rising clock edge kicks vgd to 0.71 V for about 3 ns, the falling edge to 0.61 V.
-XD4 sinks 0.37 to 0.86 uA while dl1 falls, and XD11 sinks 0.38 to 0.58 uA while dl2 falls.
-After a rising ck edge, dl1 crosses 1.65 V at 39 ns, k1 rises at 55 ns, dl2 falls at 160 ns and k2 rises at 190 ns.
-wa (phase s) and wb (phase sb) are high from 55 ns to 190 ns, a window of 135 ns. Edges are 1.65 V crossings.
+XD4 sinks 0.37 to 0.86 uA while dl1 falls, and XD11 carries 6.7 uA falling to 4.0 uA while dl2 falls.
+After a rising ck edge, dl1 crosses 1.65 V at 43 ns, k1 rises at 58 ns, dl2 falls at 185 ns and k2 rises at 227 ns.
+wa (phase s) and wb (phase sb) are high from 57 ns to 226 ns, a window of 169 ns. Edges are 1.65 V crossings.
 smp is high while ck is low in phase sb.
 Stack nodes between off devices (gm, mp, sq, wa1, wa2, wb1, wb2, hn) rest a threshold from the rail or hold their last level.} 1000 720 0 0 0.2 0.2 {layer=4}
 T {0.46 uA} 2200 -270 0 0 0.2 0.2 {layer=4}
@@ -963,15 +961,15 @@ T {2.49 V} 2040 -430 0 0 0.2 0.2 {layer=4}
 T {vgd 0.63 V} 2200 250 0 0 0.2 0.2 {layer=4}
 T {0.37 to 0.86 uA
 while dl1 falls} 2420 225 0 0 0.2 0.2 {layer=4}
-T {0.38 to 0.58 uA
+T {6.7 to 4.0 uA
 while dl2 falls} 3040 225 0 0 0.2 0.2 {layer=4}
-T {falls at 39 ns} 2420 -160 0 0 0.2 0.2 {layer=4}
-T {rises at 55 ns} 2820 -160 0 0 0.2 0.2 {layer=4}
-T {falls at 160 ns} 3040 -160 0 0 0.2 0.2 {layer=4}
-T {rises at 190 ns} 3400 -160 0 0 0.2 0.2 {layer=4}
-T {high from 55 to
-190 ns in phase s} 4400 -180 0 0 0.2 0.2 {layer=4}
-T {high from 55 to
-190 ns in phase sb} 5200 -180 0 0 0.2 0.2 {layer=4}
+T {falls at 43 ns} 2420 -160 0 0 0.2 0.2 {layer=4}
+T {rises at 58 ns} 2820 -160 0 0 0.2 0.2 {layer=4}
+T {falls at 185 ns} 3040 -160 0 0 0.2 0.2 {layer=4}
+T {rises at 227 ns} 3400 -160 0 0 0.2 0.2 {layer=4}
+T {high from 57 to
+226 ns in phase s} 4400 -180 0 0 0.2 0.2 {layer=4}
+T {high from 57 to
+226 ns in phase sb} 5200 -180 0 0 0.2 0.2 {layer=4}
 T {high while ck is
 low in phase sb} 5800 -180 0 0 0.2 0.2 {layer=4}

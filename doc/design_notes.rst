@@ -146,9 +146,9 @@ makes them unequal. A stopped clock left one window open, so the integrator woun
 
 The servo was rebuilt around charge packets. The chopper phase s now comes from a
 divide-by-two of the clock, so each phase lasts one whole period at any duty. Both
-integration windows open a fixed delay (about 90 ns at tt) after a rising clock edge and
-close about 150 ns later, and only then is the error amplifier's output steered into the
-integrator. Outside the windows both amplifier outputs sit on the mirror diode and the
+integration windows open a fixed delay (about 57 ns at tt) after a rising clock edge and
+close about 170 ns later, when a 0.5 pF capacitor discharged through 312 kOhm crosses
+mid-supply, and only then is the error amplifier's output steered into the integrator. Outside the windows both amplifier outputs sit on the mirror diode and the
 integrator holds. A missing clock therefore moves nothing: the gmr bench with the clock
 held low for 12.5 us saw the tail current move by 0.02%. vh samples the integrator once
 every two periods, in the clock's low half of phase sb, after a whole pair of windows, so
@@ -546,8 +546,9 @@ already use, and run 1.4 to 1.8 times faster. At 7 the wake bench read its few-n
 the ac bench's settling transient moved the tt shape error from 0.055 to 0.115 dB.
 
 Each record now ends once its figure is measured. thd measures the period from 20 to 40 us.
-psrr starts its ripple at 14 us and measures 26 to 36 us. wake judges settling up to 24 us and
-moves its current windows earlier with the same delays. wake_ramp ends at 135 us, and ac and
+psrr starts its ripple at 14 us and measures 26 to 36 us. wake judged settling up to 24 us and
+moved its current windows earlier with the same delays (it now holds the input to 52 us, see
+the servo update gain below). wake_ramp ends at 135 us, and ac and
 noise average the servo level from 11.75 to 14.75 us. The cuts were first checked on the saved
 waveforms of the 561a91b run, then each bench was run again. Against the committed settings,
 every figure compared moved by less than a tenth of its margin at tt and at the corner of the
@@ -750,6 +751,119 @@ share of rhigh costs one update. A resistor change alone therefore meets the THD
 crossing only by missing the start-up row, and it also needs the L1 layout drawn again. The
 servo's reset level or update step must change first, which is the start-up miss above. The
 row stays on the pending list with -37.70 dB.
+
+Servo update gain across the corners
+------------------------------------
+
+The wake bench at slow transistors with slow passives, 125 C and 3.0 V (crossings
+configuration, design run of 4041123) put out - vmid inside its 0.5 mV band 24.02 us after en,
+against 20 us, and ready rose 8.51 us before that. The output moved 1.8 mV for each 1% of tail
+error there, so the tails had to come within 0.28% of their locked value, and each servo update
+took out only about a third of the error that remained (0.16, 0.11, 0.07, 0.045 and 0.028 of
+the locked current at successive updates).
+
+The bench had taken the final value as the mean over 22 to 24 us, which at this corner sat
+1.13 mV below where the output ends, and so read the same waveform as 18.6 us. It now holds
+the input for 50 us after en and takes the final value over the last 12 us of the hold, where
+post.py requires the means of the two halves to agree within a tenth of the band. post.py's
+servo fit had also taken the largest step after the kick for the kick, which is wrong once an
+update takes out more than the whole error (it read a = 1.12 as 0.07). It now takes the first
+large step, and fails when the servo still moves before the kick.
+
+A servo update moves the tails by the window length times the error amplifier's
+transconductance, the reference step and the tail line driver's slope, divided by the locked
+tail current. The servo_kick design bench reads the update gain a (the share of the error taken
+out at the next update) from a 12 fC kick into the integrator, and probes of the same bench
+gave the factors at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window (ns)
+     - Error amplifier tail (uA)
+     - Step chain (uA)
+     - Driver slope (uS)
+     - Locked tail (uA)
+     - a
+   * - tt
+     - 135
+     - 7.6
+     - 1.6
+     - 23.1
+     - 4.08
+     - 0.59
+   * - slow_cold
+     - 180
+     - 5.2
+     - 1.2
+     - 21.7
+     - 3.12
+     - 0.52
+   * - fast_hot
+     - 99
+     - 11.3
+     - 2.3
+     - 24.6
+     - 5.91
+     - 0.52
+   * - ss, wcs, 125 C, 3.0 V
+     - 130
+     - 8.0
+     - 1.6
+     - 20.2
+     - 5.38
+     - about 0.33
+   * - ss, bcs, 125 C, 3.0 V
+     - 88
+     - 10.1
+     - 2.1
+     - 24.2
+     - 7.61
+     - about 0.2
+   * - ff, wcs, -40 C, 3.6 V
+     - 188
+     - 6.3
+     - 1.4
+     - 21.4
+     - 2.67
+     - 1.06
+
+At the two slow, hot crossings the servo was still settling when the kick came, so a there is
+the share taken out at each update during the start-up. The window came from a delay that
+discharged a 30 fF capacitor with a copy of the core current from vdd to mid-supply, so it grew
+with vdd and shrank with the core current. Against the locked current it spread the update gain
+by 3.2 between ss, wcs, 125 C and ff, wcs, -40 C, and the phase margin at the fast end bounds
+the gain. Five attempts were run on scratch netlists of 4041123, each on the servo_kick bench
+at six corners:
+
+1. The error amplifier's tail from nb, so that its transconductance follows the locked
+   current, with the integrator's reset taken from a separate diode. The amplifier's load
+   diode level ng then follows its tail, and the integrator holds o1 on ng, so every update
+   moved vh again at the next sample (b = 0.41). The margin fell to 40.2 degrees at tt and
+   32.2 at ff, wcs, -40 C.
+2. The step chain's current from nb, so that the reference step follows the locked current:
+   a rose 1.6 to 2.2 times at every corner and the spread stayed (0.60 at ss, wcs, 125 C and
+   1.83 at ff, wcs, -40 C with 23.5 degrees).
+3. Half of the error amplifier's tail from nb, with PMOS sources taking that share out of the
+   load diodes so that ng stays put: a = 0.31 at ss, wcs, 125 C against 1.17 at ff, wcs,
+   -40 C, and the start-up at slow_cold overshot by 36%. The same with a pair four times
+   wider raised a everywhere and left ff, wcs, -40 C oscillating.
+4. The integrator's Miller capacitor from 0.9 to 0.72 pF, as far as the margin at ff, wcs,
+   -40 C allows (48.6 degrees): the wake bench then settled in 19.02 us at ss, wcs, 125 C,
+   inside the limit by 1 us, with ready still 3.51 us early.
+5. The window closed by an RC: XD11 is now 312 kOhm of rppd in place of the core-current
+   sink, and XD12 is 0.5 pF. The window no longer follows vdd or the core current, and the
+   longer windows now fall at the slow, hot corners: 169 ns at tt, 212 ns at ss, wcs, 125 C
+   and 204 ns at slow_cold, closing 278 ns after the edge at the latest. a is 0.74 at tt, 0.60
+   slow_cold, 0.75 fast_hot, about 0.6 at ss, wcs, 125 C and 1.14 at ff, wcs, -40 C (53.4
+   degrees). The wake bench at ss, wcs, 125 C then settled in 14.26 us, and ready rose 1.25 us after
+   the output had entered its band.
+
+The fifth is built. XD12's charge once a period costs supply current: the wake bench at tt drew
+490.7 uA against 487.3 uA before. Start-up is 3.24 us at slow_cold and 3.11 us at fast_hot
+(startup bench), and the servo's margin 52.7 degrees at slow_cold (loops bench), in design
+runs of that netlist.
 
 Drawn L1 equivalent
 -------------------

@@ -464,3 +464,8 @@ of the wave network. It found no new serious fault in the low-pass as built, and
      - minor
      - Not built yet; to be counted when the bank is drawn.
      - none yet.
+   * - Settling at ss, wcs, 125 C took 24.0 us, ready 8.5 us early: the servo's
+       window shrank with the core current.
+     - serious
+     - The window is an RC (XD11, XD12): 14.26 us.
+     - crossings wake bench, row ready_after_settling.
