@@ -1,12 +1,11 @@
-* wake: settling from power-down release with the input held at vmid + 50 mV for 50 us, so
-* that the output's final value comes from a span where it has stopped moving (40 to 52 us),
-* then the active current with the input back at vmid, then the power-down current
+* wake: settling from power-down release with the input at vmid + 50 mV, the active current
+* and ripple at the end of the 40 us awake, then the power-down current
 .include $ROOT/spice/wavefilter.inc
 .include $ROOT/benches/common_tran.inc
 Vdd vdd 0 {vdd}
-Ven en_src 0 pwl(0 0 2u 0 2.005u {vddl} 67u {vddl} 67.005u 0)
+Ven en_src 0 pwl(0 0 2u 0 2.005u {vddl} 43u {vddl} 43.005u 0)
 Ren en_src en 50
-Vsig sig 0 pwl(0 {vdd/2+0.05} 52u {vdd/2+0.05} 52.1u {vdd/2})
+Vsig sig 0 {vdd/2+0.05}
 Rsig sig in 1k
 xdut vdd 0 vddl vmid in out clk bias_en release bias_ok wavefilter
 
@@ -22,17 +21,17 @@ save @n.xdut.xbody.xc1.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
 save @n.xdut.xbody.xl2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
 save @n.xdut.xbody.xc2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids]
 save @n.xdut.xbody.xbias.xreplica.xq7.nsg13_hv_nmos[ids]
-tran 10n 87u
+tran 10n 63u
 wrdata wake.txt v(out) v(ready)
 wrdata wake_tails.txt v(ready) @n.xdut.xbody.xc1.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids] @n.xdut.xbody.xl2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids] @n.xdut.xbody.xc2.xlis.xsub.xv.xt1.nsg13_hv_nmos[ids] @n.xdut.xbody.xbias.xreplica.xq7.nsg13_hv_nmos[ids]
-meas tran idd avg i(Vdd) from=60u to=66u
-meas tran ipd avg i(Vdd) from=80u to=87u
-meas tran okmax max v(bias_ok) from=0 to=87u
+meas tran idd avg i(Vdd) from=36u to=42u
+meas tran ipd avg i(Vdd) from=56u to=63u
+meas tran okmax max v(bias_ok) from=0 to=63u
 
-* raw ripple of out - vmid, settled with the input back at vmid
+* raw ripple of out - vmid, settled
 let vo = v(out) - v(vmid)
-meas tran ripple_top max vo from=60u to=66u
-meas tran ripple_bottom min vo from=60u to=66u
+meas tran ripple_top max vo from=36u to=42u
+meas tran ripple_bottom min vo from=36u to=42u
 let ripple_rest_mvpp = (ripple_top - ripple_bottom)*1e3
 
 let half = vecmax(v(vddl))/2

@@ -359,8 +359,10 @@ detector each let the cut deck run past 58.8 us as well: the estimated loads on 
 absent back at 3 fF and none, or the vddl discharge's gate on the weak sense node as before.
 Neither change touches a node that moves at 58.70 us, so the stop looks like a numerical
 event that any small change to the netlist moves, not a device that fails there. None of the
-three copies was run to the end of the record. The row stands on the pending list with its tt
-and fast_hot figures.
+three copies was run to the end of the record. With the servo's window closed by an RC (see
+the servo update gain below), the full CI run of 664beee ran slow_cold to its end: ready rose
+2.938 us after a valid output there, 2.948 us at tt and 2.953 us at fast_hot. The stop's cause
+was never found, and the change that removed it touches no node that moves at 58.70 us either.
 
 The supply_step bench wakes the filter with the input at vmid and steps vdd by 0.3 V in
 10 us (3.0 to 3.3 V at tt and slow_cold, 3.3 to 3.6 V at fast_hot). ready never fell, and
@@ -763,9 +765,14 @@ took out only about a third of the error that remained (0.16, 0.11, 0.07, 0.045 
 the locked current at successive updates).
 
 The bench had taken the final value as the mean over 22 to 24 us, which at this corner sat
-1.13 mV below where the output ends, and so read the same waveform as 18.6 us. It now holds
-the input for 50 us after en and takes the final value over the last 12 us of the hold, where
-post.py requires the means of the two halves to agree within a tenth of the band. post.py's
+1.13 mV below where the output ends, and so read the same waveform as 18.6 us. The first fix
+held the input for 50 us after en and took the final value over its last 12 us (the 24.02 us
+above), but in the full CI run of 664beee that 87 us record did not finish within 30 minutes at
+tt and slow_cold. The awake time is now 40 us. The final value comes from 28 to 40 us after
+en, where post.py requires the means of the two halves to agree within a tenth of the band,
+and the active current and the settled ripple are read over the last 6 us of it. On that span
+the output of the old circuit at this corner still moved by 0.089 mV, so the row fails there
+with no figure. post.py's
 servo fit had also taken the largest step after the kick for the kick, which is wrong once an
 update takes out more than the whole error (it read a = 1.12 as 0.07). It now takes the first
 large step, and fails when the servo still moves before the kick.

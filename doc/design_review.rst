@@ -451,10 +451,9 @@ of the wave network. It found no new serious fault in the low-pass as built, and
        with "timestep too small" at 58.70 us, during the ramp, so the row ready_after_valid
        has no figure there (full CI run of b40d0a8).
      - moderate
-     - None yet. The same deck with each shifter's own detector ran past the stop, and with
-       the servo's sinks back on vgn it stopped at the same time; no device switching at that
-       time was found. The row stands on the pending list.
-     - row ready_after_valid; the cut copies of the deck in the design notes.
+     - No device switching at that time was found. Since the servo's window became an RC
+       the bench runs to its end at slow_cold (2.938 us), but the stop's cause is not known.
+     - row ready_after_valid at every corner (full CI run of 664beee).
    * - Lesser: a trim code changed while running steps x when an off unit's floating plate
        is switched in.
      - minor
