@@ -872,6 +872,9 @@ The fifth is built. XD12's charge once a period costs supply current: the wake b
 (startup bench), and the servo's margin 52.7 degrees at slow_cold (loops bench), in design
 runs of that netlist.
 
+The full CI run of 1a0acd6 met every row at tt, slow_cold and fast_hot and took 5332 s on 8
+cores. wake_ramp now runs to its end at slow_cold, which adds about 25 minutes of one core.
+
 Drawn L1 equivalent
 -------------------
 

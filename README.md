@@ -35,61 +35,58 @@ does not depend on the clock's duty and holds its state while the clock stops.
 
 Every block is simulated as transistors. The L1 wave equivalent is drawn, and its extracted
 layout stands in the filter; the other blocks are schematics with estimated wire loads. The
-figures come from one `bash .ci/run` on a clean clone of commit ae57811, which took 51 minutes
-on 8 cores. Rows in bold are not met, and signoff/pending gives the reason for each.
+figures come from one `bash .ci/run` on a clean clone of commit 1a0acd6, which took 89 minutes
+on 8 cores. Every row is met.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| cutoff (kHz) | 400 to 625 | 498.4 | 418.5 | 599.4 |
-| stopband at 2 MHz (dB) | at least 38 | 48.6 | 54.8 | 42.3 |
-| shape, 8 mismatch samples (dB) | at most 1.0 | 0.10 to 0.57 | | |
-| passband gain at 50 kHz (dB) | -1 to 1 | -0.21 | -0.14 | -0.24 |
+| cutoff (kHz) | 400 to 625 | 500.2 | 419.3 | 602.4 |
+| stopband at 2 MHz (dB) | at least 38 | 48.7 | 54.8 | 42.3 |
+| shape, 8 mismatch samples (dB) | at most 1.0 | 0.09 to 0.59 | | |
+| passband gain at 50 kHz (dB) | -1 to 1 | -0.12 | -0.09 | -0.07 |
 | THD, 100 mVpp at 50 kHz (dB) | at most -40 | -44.1 | -41.3 | -48.8 |
-| PSRR at 100 kHz (dB) | at least 30 | 35.7 | 36.2 | 33.7 |
-| settling to 0.5 mV (us) | at most 20 | 12.6 | 12.6 | 12.5 |
-| supply current (uA) | at most 500 at tt | 487.3 | | |
+| PSRR at 100 kHz (dB) | at least 30 | 35.6 | 36.2 | 33.6 |
+| settling to 0.5 mV (us) | at most 20 | 12.6 | 12.6 | 12.6 |
+| supply current (uA) | at most 500 at tt | 490.7 | | |
 | power-down current (nA) | at most 200 at fast_hot | | | 41.4 |
-| loop L1 to C1 gain margin (dB) | at least 6 | 8.5 | 8.9 | 8.2 |
-| loop C1 to L2 gain margin (dB) | at least 6 | 7.4 | 7.3 | 7.5 |
+| loop L1 to C1 gain margin (dB) | at least 6 | 8.5 | 8.9 | 8.1 |
+| loop C1 to L2 gain margin (dB) | at least 6 | 7.4 | 7.3 | 7.4 |
 | loop L2 to C2 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.1 |
-| servo phase margin (deg) | at least 45 | 69.2 | 53.1 | 68.4 |
-| bias start-up (us) | at most 5 | 3.41 | 4.23 | 3.20 |
-| model cutoff against the transistors (%), real-number model | at most 3 | 0.18 | 0.16 | 0.36 |
+| servo phase margin (deg) | at least 45 | 65.2 | 52.7 | 65.7 |
+| bias start-up (us) | at most 5 | 3.28 | 3.24 | 3.11 |
+| model cutoff against the transistors (%), real-number model | at most 3 | 0.13 | 0.16 | 0.19 |
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
 | sequencer routed setup slack at slow, hold slack at fast (ns), 5% derate | at least 0 | 8.846, 0.116 | | |
 | sequencer router violations | 0 | 0 | | |
 | L1 transmission, the drawn block alone, extracted (kHz) | 1045 to 1633 | 1342.8 | 1124.8 | 1617.4 |
-| passband gain at 10 kHz, 8 mismatch samples (dB), project row | -1 to 1 | -0.72 to 0.62 | | |
-| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 498.4 | 418.5 | 598.1 |
-| passband gain, clock at 40/60 (dB), project row | -1 to 1 | -0.03 | 0.02 | -0.10 |
-| cutoff, clock at 60/40 (kHz), project row | 400 to 625 | 498.4 | 418.7 | 598.9 |
-| passband gain, clock at 60/40 (dB), project row | -1 to 1 | -0.03 | 0.03 | -0.07 |
+| passband gain at 10 kHz, 8 mismatch samples (dB), project row | -1 to 1 | -0.78 to 0.71 | | |
+| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 500.2 | 419.2 | 602.5 |
+| passband gain, clock at 40/60 (dB), project row | -1 to 1 | 0.05 | 0.06 | 0.07 |
+| cutoff, clock at 60/40 (kHz), project row | 400 to 625 | 500.2 | 419.3 | 602.5 |
+| passband gain, clock at 60/40 (dB), project row | -1 to 1 | 0.05 | 0.07 | 0.07 |
 | ready high with out off its band, clock stopped 10 us (us), project row | at most 0 | 0 | 0 | 0 |
 | recovery after the clock stop (us), project row | at most 20 | 0 | 0 | 0 |
-| settled output ripple, input at vmid (mVpp), project row | at most 0.5 | 0.146 | 0.118 | 0.200 |
-| largest line from 350 kHz to 2 MHz below the 50 kHz fundamental (dB), project row | at least 60 | 66.4 | 71.5 | 63.1 |
-| **ready after a valid output, vdd ramping (us), project row** | at least 0 | 2.95 | **no figure** | 2.96 |
-| ready after every tail is within 1% (us), project row | at least 0 | 8.15 | 7.36 | 5.84 |
+| settled output ripple (mVpp), project row | at most 0.5 | 0.138 | 0.109 | 0.165 |
+| largest line from 350 kHz to 2 MHz below the 50 kHz fundamental (dB), project row | at least 60 | 66.4 | 71.5 | 63.2 |
+| ready after a valid output, vdd ramping (us), project row | at least 0 | 2.95 | 2.94 | 2.95 |
+| ready after a valid output, from power-down release (us), project row | at least 0 | 2.95 | 2.94 | 2.95 |
+| ready after every tail is within 1% (us), project row | at least 0 | 9.47 | 7.65 | 7.92 |
 | ready low during a 0.3 V supply step (us), project row | at most 0 | 0 | 0 | 0 |
-| out back within 0.5 mV after the supply step (us), project row | at most 20 | 0.20 | 0.19 | 0.26 |
+| out back within 0.5 mV after the supply step (us), project row | at most 20 | 0.20 | 0.20 | 0.26 |
 | bias_ok peak over vddl, project row | at most 1.05 | 1.008 | 1.023 | 1.003 |
-| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.6 |
-| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 245.5 | | |
+| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.7 |
+| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 246.4 | | |
 
 signoff marks the filter's rows "met on the schematic" because most blocks are still
 schematics. The drawn L1 passes DRC and LVS and is signed off alone (SIGNOFF PASS for the
 wave_l1 configuration), and the layout is pictured in doc/wave_l1_layout.png.
 
-The vdd-ramp row gave no figure at slow_cold, where ngspice stopped with "timestep too small"
-at 58.70 us, during the ramp. The same bench gave 2.93 us there in a design run before the
-last two circuit changes were merged. The design notes and the pending list give what is
-known of the stop.
-
 At the crossings of the specification's ranges (design runs outside CI) three rows are
 missed: THD is -37.7 dB with fast transistors, slow passives and -40 C, the bias start-up
 takes 13.1 us with slow transistors, fast passives and 125 C, and the drawn L1 alone reads
 1663.9 kHz with slow transistors, fast passives and -40 C. All three are on the pending list,
-the first two with three recorded attempts each.
+the first two with three recorded attempts each. Settling with slow transistors, slow passives
+and 125 C is met: 14.3 us, with ready rising 1.25 us after the output is valid.
 
 Not yet built: the cutoff trim, the high-pass output and the servo's lock detector. ready
 waits out the sequencer's counts after bias_ok instead, and a project row checks that it rises
