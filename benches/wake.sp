@@ -1,5 +1,5 @@
 * wake: settling from power-down release with the input at vmid + 50 mV, the active current
-* and ripple at the end of the 40 us awake, then the power-down current
+* and ripple from 34 to 40 us after en, then the power-down current
 .include $ROOT/spice/wavefilter.inc
 .include $ROOT/benches/common_tran.inc
 Vdd vdd 0 {vdd}

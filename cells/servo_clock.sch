@@ -416,9 +416,9 @@ N 3020 370 3020 430 {lab=dn2}
 C {lab_wire.sym} 3020 400 0 0 {name=l44 sig_type=std_logic lab=dn2}
 T {XD9, XD10:
 delay inverter} 3040 -300 0 0 0.2 0.2 {}
-T {XD11: 312 kOhm, so the
-window is an RC and
-not a core-current ramp} 3040 160 0 0 0.2 0.2 {}
+T {XD11: 312 kOhm sets
+the fall of dl2, not
+the core current} 3040 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3160 460 0 0 {name=D12 model=cap_cmim spiceprefix=X w=18.25u l=18.25u}
 N 3160 490 3160 560 {lab=vss}
 N 3160 -100 3160 430 {lab=dl2}

@@ -768,7 +768,7 @@ The bench had taken the final value as the mean over 22 to 24 us, which at this 
 1.13 mV below where the output ends, and so read the same waveform as 18.6 us. The first fix
 held the input for 50 us after en and took the final value over its last 12 us (the 24.02 us
 above), but in the full CI run of 664beee that 87 us record did not finish within 30 minutes at
-tt and slow_cold. The awake time is now 40 us. The final value comes from 28 to 40 us after
+tt and slow_cold. en now stays high for 41 us. The final value comes from 28 to 40 us after
 en, where post.py requires the means of the two halves to agree within a tenth of the band,
 and the active current and the settled ripple are read over the last 6 us of it. On that span
 the output of the old circuit at this corner still moved by 0.089 mV, so the row fails there
