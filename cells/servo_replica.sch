@@ -196,13 +196,19 @@ N 1060 -160 1120 -160 {lab=vss}
 C {lab_pin.sym} 1120 -160 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {XQ1, XQ2: copy of the
 VDTA first stage} 780 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 -40 0 0 {name=Q4 model=rppd spiceprefix=X w=1u l=40.59u body=vss value=10.6k}
-N 760 -130 760 -70 {lab=rsb}
-N 760 -10 760 40 {lab=rt}
-C {sg13g2_pr/rppd.sym} 1060 -40 0 0 {name=Q3 model=rppd spiceprefix=X w=1u l=40.59u body=vss value=10.6k}
-N 1060 -130 1060 -70 {lab=rsa}
-N 1060 -10 1060 40 {lab=rt}
-T {XQ3, XQ4: copy of the
+C {sg13g2_pr/rppd.sym} 760 -70 0 0 {name=Q4 model=rppd spiceprefix=X w=1u l=37.09u body=vss value=9.6k}
+N 760 -130 760 -100 {lab=rsb}
+C {lab_wire.sym} 760 -115 0 0 {name=l68 sig_type=std_logic lab=rsb}
+N 760 -40 760 -20 {lab=hqb}
+C {lab_wire.sym} 760 -30 0 0 {name=l70 sig_type=std_logic lab=hqb}
+C {sg13g2_pr/rhigh.sym} 760 10 0 0 {name=Q4H model=rhigh spiceprefix=X w=1u l=0.5u body=vss value=0.9k}
+C {sg13g2_pr/rppd.sym} 1060 -70 0 0 {name=Q3 model=rppd spiceprefix=X w=1u l=37.09u body=vss value=9.6k}
+N 1060 -130 1060 -100 {lab=rsa}
+C {lab_wire.sym} 1060 -115 0 0 {name=l67 sig_type=std_logic lab=rsa}
+N 1060 -40 1060 -20 {lab=hqa}
+C {lab_wire.sym} 1060 -30 0 0 {name=l71 sig_type=std_logic lab=hqa}
+C {sg13g2_pr/rhigh.sym} 1060 10 0 0 {name=Q3H model=rhigh spiceprefix=X w=1u l=0.5u body=vss value=0.9k}
+T {XQ3, XQ4 with XQ3H, XQ4H: copy of the
 VDTA degeneration} 880 -60 0 0 0.2 0.2 {}
 N 760 40 1220 40 {lab=rt}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 300 0 0 {name=Q7 model=sg13_hv_nmos spiceprefix=X w=1.08u l=4u ng=1}
@@ -373,8 +379,6 @@ C {lab_wire.sym} 400 200 0 0 {name=l63 sig_type=std_logic lab=nr}
 C {lab_wire.sym} 880 -380 0 0 {name=l64 sig_type=std_logic lab=rd}
 C {lab_wire.sym} 1200 -340 0 0 {name=l65 sig_type=std_logic lab=rz}
 C {lab_wire.sym} 880 40 0 0 {name=l66 sig_type=std_logic lab=rt}
-C {lab_wire.sym} 1060 -100 0 0 {name=l67 sig_type=std_logic lab=rsa}
-C {lab_wire.sym} 760 -100 0 0 {name=l68 sig_type=std_logic lab=rsb}
 T {Operating point in green: ngspice .op at tt, 27 C, vdd = 3.3 V, vmid = 1.65 V, s high, nb from a 3.8 uA diode tail unit} -900 -700 0 0 0.25 0.25 {layer=4}
 T {0.46 uA each} -880 -290 0 0 0.2 0.2 {layer=4}
 T {1.677 V} -370 -385 0 0 0.2 0.2 {layer=4}

@@ -42,20 +42,27 @@ T {XM1, XM2: gm/Id near 19 at 8.1 uA; wider buys little linearity
 and loads the previous node. XM2 drives the diode, so that
 z = -(p - n)} -200 -560 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} -280 -280 0 0 {name=R1 model=rppd spiceprefix=X w=1u l=40.59u body=vss value=10.6k}
-N -280 -370 -280 -310 {lab=sa1}
-N -280 -250 -280 -200 {lab=t1}
-C {lab_wire.sym} -280 -340 0 0 {name=l1 sig_type=std_logic lab=sa1}
-C {sg13g2_pr/rppd.sym} -1020 -280 0 0 {name=R2 model=rppd spiceprefix=X w=1u l=40.59u body=vss value=10.6k}
-N -1020 -370 -1020 -310 {lab=sb1}
-N -1020 -250 -1020 -200 {lab=t1}
-C {lab_wire.sym} -1020 -340 0 0 {name=l2 sig_type=std_logic lab=sb1}
+C {sg13g2_pr/rppd.sym} -280 -310 0 0 {name=R1 model=rppd spiceprefix=X w=1u l=37.09u body=vss value=9.6k}
+N -280 -370 -280 -340 {lab=sa1}
+C {lab_wire.sym} -280 -355 0 0 {name=l1 sig_type=std_logic lab=sa1}
+N -280 -280 -280 -260 {lab=ha1}
+C {lab_wire.sym} -280 -270 0 0 {name=l11 sig_type=std_logic lab=ha1}
+C {sg13g2_pr/rhigh.sym} -280 -230 0 0 {name=R1H model=rhigh spiceprefix=X w=1u l=0.5u body=vss value=0.9k}
+C {sg13g2_pr/rppd.sym} -1020 -310 0 0 {name=R2 model=rppd spiceprefix=X w=1u l=37.09u body=vss value=9.6k}
+N -1020 -370 -1020 -340 {lab=sb1}
+C {lab_wire.sym} -1020 -355 0 0 {name=l2 sig_type=std_logic lab=sb1}
+N -1020 -280 -1020 -260 {lab=hb1}
+C {lab_wire.sym} -1020 -270 0 0 {name=l12 sig_type=std_logic lab=hb1}
+C {sg13g2_pr/rhigh.sym} -1020 -230 0 0 {name=R2H model=rhigh spiceprefix=X w=1u l=0.5u body=vss value=0.9k}
 N -1020 -200 -280 -200 {lab=t1}
 C {lab_wire.sym} -780 -200 0 0 {name=l3 sig_type=std_logic lab=t1}
-T {XR1, XR2: 10.6 kOhm, g = 1 at a 16.2 uA tail at typical; longer
-than 10.3 kOhm for a lower third harmonic (0.061% a stage at
-slow_cold); 1 um wide because the edge spread of a 0.5 um bar
-set most of the stage mismatch} -200 -440 0 0 0.2 0.2 {}
+T {XR1, XR2: 9.6 kOhm of rppd, and XR1H, XR2H 0.9 kOhm of rhigh
+in series: 10.5 kOhm at 27 C, g = 1 at a 16.2 uA tail at typical.
+rhigh falls with temperature, so at -40 C the degeneration is 1.5%
+higher against the port resistors and the servo gives cold stages
+more current and a lower third harmonic; rhigh at its 0.5 um least
+length; 1 um wide because the edge spread of a 0.5 um bar set most
+of the stage mismatch} -200 -480 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -740 0 1 {name=M3 model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1}
 N -1020 -770 -1020 -880 {lab=vdd}
@@ -132,14 +139,18 @@ N 840 -400 840 40 {lab=vss}
 T {XM5, XM6: as XM1, XM2; x = -z, so the supply
 ripple of the two stages cancels at x} 1600 -560 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1520 -280 0 0 {name=R3 model=rppd spiceprefix=X w=1u l=40.59u body=vss value=10.6k}
-N 1520 -370 1520 -310 {lab=sa2}
-N 1520 -250 1520 -200 {lab=t2}
-C {lab_wire.sym} 1520 -340 0 0 {name=l5 sig_type=std_logic lab=sa2}
-C {sg13g2_pr/rppd.sym} 780 -280 0 0 {name=R4 model=rppd spiceprefix=X w=1u l=40.59u body=vss value=10.6k}
-N 780 -370 780 -310 {lab=sb2}
-N 780 -250 780 -200 {lab=t2}
-C {lab_wire.sym} 780 -340 0 0 {name=l6 sig_type=std_logic lab=sb2}
+C {sg13g2_pr/rppd.sym} 1520 -310 0 0 {name=R3 model=rppd spiceprefix=X w=1u l=37.09u body=vss value=9.6k}
+N 1520 -370 1520 -340 {lab=sa2}
+C {lab_wire.sym} 1520 -355 0 0 {name=l5 sig_type=std_logic lab=sa2}
+N 1520 -280 1520 -260 {lab=ha2}
+C {lab_wire.sym} 1520 -270 0 0 {name=l13 sig_type=std_logic lab=ha2}
+C {sg13g2_pr/rhigh.sym} 1520 -230 0 0 {name=R3H model=rhigh spiceprefix=X w=1u l=0.5u body=vss value=0.9k}
+C {sg13g2_pr/rppd.sym} 780 -310 0 0 {name=R4 model=rppd spiceprefix=X w=1u l=37.09u body=vss value=9.6k}
+N 780 -370 780 -340 {lab=sb2}
+C {lab_wire.sym} 780 -355 0 0 {name=l6 sig_type=std_logic lab=sb2}
+N 780 -280 780 -260 {lab=hb2}
+C {lab_wire.sym} 780 -270 0 0 {name=l14 sig_type=std_logic lab=hb2}
+C {sg13g2_pr/rhigh.sym} 780 -230 0 0 {name=R4H model=rhigh spiceprefix=X w=1u l=0.5u body=vss value=0.9k}
 N 780 -200 1520 -200 {lab=t2}
 C {lab_wire.sym} 1020 -200 0 0 {name=l7 sig_type=std_logic lab=t2}
 T {XR3, XR4: as XR1, XR2} 1600 -440 0 0 0.2 0.2 {}

@@ -82,7 +82,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
 # x of each port's drop in the cell, which the top level wires to
 array set drop {p 3.9 n 4.6 nb 5.3 z 24.6 pd 43.9 vmid 44.6 x 45.3}
 
-# rppd heads: the via sits 0.24 um past the body's end
+# resistor heads, rppd and rhigh alike: the via sits 0.24 um past the body's end
 proc head {length} { return [expr {$length / 2 + 0.24}] }
 
 proc vdta_cell {} {
@@ -94,14 +94,19 @@ proc vdta_cell {} {
     set tail {sg13_hv_nmos {w 1.08 l 4 nf 1 m 1 guard 0}}
     set park {sg13_hv_nmos {w 0.5 l 0.45 nf 1 m 1 guard 0}}
     set load {sg13_hv_pmos {w 2 l 2 nf 1 m 1 guard 0}}
-    set ldegen 40.59
+    set ldegen 37.09
+    set lhigh 0.5
     set degen [list rppd [list w 1 l $ldegen m 1 nx 1 bar 0 guard 0]]
+    set high [list rhigh [list w 1 l $lhigh m 1 nx 1 bar 0 guard 0]]
 
     # rows and tracks
     set yp 26.0
     set yt 4.2
     set ym 35.6
-    set xc 25.0
+    # degeneration rows: the rppd bar from x 4.705, then its rhigh piece with the two
+    # pSD edges 0.5 um apart
+    set xc [expr {4.705 + $ldegen / 2}]
+    set xh [expr {4.705 + $ldegen + 1.72 + $lhigh / 2}]
     array set track [list sb1 23.0 sa1 24.2 sb2 25.4 sa2 26.6 d1 27.8 d2 27.8 z 29.0 x 29.0 \
         g1 31.2 g2 32.0 dg 33.0 vdd 36.1 nb 3.0 pd 5.4 vmid 1.8 t1 7.2 t2 8.0]
     array set channel {sb1 1.1 sa1 1.8 sb2 2.5 sa2 3.2 t1 47.0 t2 47.7}
@@ -184,16 +189,29 @@ proc vdta_cell {} {
         rect metal3 [expr {$x - 0.15}] $track(vdd) [expr {$x + 0.15}] 38.0
     }
 
-    # degeneration, interdigitated R1 R3 R2 R4 between dummies
+    # degeneration, interdigitated R1 R3 R2 R4 between dummies; each row is an rppd bar and
+    # its rhigh piece in series, joined on M2
     foreach {name y left right} {D0 9.0 vss vss R1 11.0 sa1 t1 R3 13.0 sa2 t2 R2 15.0 sb1 t1 R4 17.0 sb2 t2 D1 19.0 vss vss} {
         device $name {*}$degen 90 $xc $y
+        device ${name}H {*}$high 90 $xh $y
         set xl [expr {$xc - [head $ldegen]}]
-        set xr [expr {$xc + [head $ldegen]}]
+        set xm [expr {$xc + [head $ldegen]}]
+        set xn [expr {$xh - [head $lhigh]}]
+        set xr [expr {$xh + [head $lhigh]}]
         if {$left eq "vss"} {
             rect metal1 0.4 [expr {$y - 0.15}] $xl [expr {$y + 0.15}]
+            rect metal1 $xm [expr {$y - 0.15}] $xn [expr {$y + 0.15}]
             rect metal1 $xr [expr {$y - 0.15}] 49.6 [expr {$y + 0.15}]
+            # the rhigh dummy's two heads joined by a jog on the side of the active rows
+            set side [expr {$name eq "D0" ? 1 : -1}]
+            set y1 [expr {$y + $side * 0.75}]
+            set y2 [expr {$y + $side * 1.05}]
+            rect metal1 [expr {$xn - 0.15}] [expr {min($y, $y2)}] [expr {$xn + 0.15}] [expr {max($y, $y2)}]
+            rect metal1 [expr {$xr - 0.15}] [expr {min($y, $y2)}] [expr {$xr + 0.15}] [expr {max($y, $y2)}]
+            rect metal1 $xn [expr {min($y1, $y2)}] $xr [expr {max($y1, $y2)}]
             continue
         }
+        rect metal2 $xm [expr {$y - 0.15}] $xn [expr {$y + 0.15}]
         v2 $xl $y
         m3 $y $xl $channel($left)
         v3 $channel($left) $y
