@@ -208,8 +208,9 @@ C {lab_wire.sym} 1060 -115 0 0 {name=l67 sig_type=std_logic lab=rsa}
 N 1060 -40 1060 -20 {lab=hqa}
 C {lab_wire.sym} 1060 -30 0 0 {name=l71 sig_type=std_logic lab=hqa}
 C {sg13g2_pr/rhigh.sym} 1060 10 0 0 {name=Q3H model=rhigh spiceprefix=X w=1u l=0.5u body=vss value=0.9k}
-T {XQ3, XQ4 with XQ3H, XQ4H: copy of the
-VDTA degeneration} 880 -60 0 0 0.2 0.2 {}
+T {XQ3, XQ4: copy of the
+VDTA degeneration,
+rhigh in XQ3H, XQ4H} 880 -60 0 0 0.2 0.2 {}
 N 760 40 1220 40 {lab=rt}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 300 0 0 {name=Q7 model=sg13_hv_nmos spiceprefix=X w=1.08u l=4u ng=1}
 N 800 270 800 40 {lab=rt}
@@ -396,8 +397,10 @@ T {7.44 uA} 1075 -420 0 0 0.2 0.2 {layer=4}
 T {1.623 V} 1220 -362 0 0 0.2 0.2 {layer=4}
 T {7.44 uA} 775 -212 0 0 0.2 0.2 {layer=4}
 T {8.82 uA} 1075 -232 0 0 0.2 0.2 {layer=4}
-T {0.793 V} 775 -112 0 0 0.2 0.2 {layer=4}
-T {0.808 V} 1075 -112 0 0 0.2 0.2 {layer=4}
+T {0.793 V} 775 -127 0 0 0.2 0.2 {layer=4}
+T {0.722 V} 700 -37 0 0 0.2 0.2 {layer=4}
+T {0.808 V} 1075 -127 0 0 0.2 0.2 {layer=4}
+T {0.723 V} 1000 -37 0 0 0.2 0.2 {layer=4}
 T {0.715 V} 900 18 0 0 0.2 0.2 {layer=4}
 T {4.06 uA each, 16.3 uA in all} 1300 300 0 0 0.2 0.2 {layer=4}
 T {1.636 V} 1315 -192 0 0 0.2 0.2 {layer=4}

@@ -243,15 +243,19 @@ T {0 V} -1300 458 0 0 0.2 0.2 {layer=4}
 T {8.18 uA} -1005 -700 0 0 0.2 0.2 {layer=4}
 T {8.19 uA} -265 -700 0 0 0.2 0.2 {layer=4}
 T {1.897 V} -620 -765 0 0 0.2 0.2 {layer=4}
-T {0.802 V} -1095 -325 0 0 0.2 0.2 {layer=4}
-T {0.801 V} -355 -325 0 0 0.2 0.2 {layer=4}
+T {0.802 V} -1095 -362 0 0 0.2 0.2 {layer=4}
+T {0.724 V} -1095 -282 0 0 0.2 0.2 {layer=4}
+T {0.801 V} -355 -362 0 0 0.2 0.2 {layer=4}
+T {0.724 V} -355 -282 0 0 0.2 0.2 {layer=4}
 T {0.716 V} -760 -225 0 0 0.2 0.2 {layer=4}
 T {4.06 uA each, 16.24 uA in all} -940 55 0 0 0.2 0.2 {layer=4}
 T {8.12 uA} 795 -700 0 0 0.2 0.2 {layer=4}
 T {8.13 uA} 1535 -700 0 0 0.2 0.2 {layer=4}
 T {1.900 V} 1180 -765 0 0 0.2 0.2 {layer=4}
-T {0.803 V} 705 -325 0 0 0.2 0.2 {layer=4}
-T {0.803 V} 1445 -325 0 0 0.2 0.2 {layer=4}
+T {0.803 V} 705 -362 0 0 0.2 0.2 {layer=4}
+T {0.725 V} 705 -282 0 0 0.2 0.2 {layer=4}
+T {0.803 V} 1445 -362 0 0 0.2 0.2 {layer=4}
+T {0.725 V} 1445 -282 0 0 0.2 0.2 {layer=4}
 T {0.717 V} 1040 -225 0 0 0.2 0.2 {layer=4}
 T {4.06 uA each, 16.24 uA in all} 860 55 0 0 0.2 0.2 {layer=4}
 T {1.652 V, 2.4 mV above vmid} 0 -625 0 0 0.2 0.2 {layer=4}
