@@ -748,11 +748,13 @@ changed in the VDTA's R1 to R4 and the replica's XQ3 and XQ4 alike, and run once
    fast_hot and ss, bcs, 125 C. A tenth (rppd 1 by 36.51 um with rhigh 4 by 2.91 um) gave
    -39.89 dB and 5.22 and 5.19 us.
 
-Start-up times fall in steps of about 2 us, one servo update every two clock periods, and any
-share of rhigh costs one update. A resistor change alone therefore meets the THD row at the
-crossing only by missing the start-up row, and it also needs the L1 layout drawn again. The
-servo's reset level or update step must change first, which is the start-up miss above. The
-row stays on the pending list with -37.70 dB.
+Start-up times then fell in steps of about 2 us, one servo update every two clock periods, and
+any share of rhigh cost one update, so a resistor change alone met the THD row at the crossing
+only by missing the start-up row. Since the servo's window became an RC (see Servo update gain
+across the corners) each update takes out more of the error, and a smaller share of rhigh is
+built (see Distortion at -40 C and 3.6 V). At this crossing THD now reads -39.34 dB, against
+-37.69 dB before that change (design runs of 469b979 and 211fb04), and the row stays on the
+pending list with -39.34 dB.
 
 Servo update gain across the corners
 ------------------------------------
@@ -875,6 +877,98 @@ runs of that netlist.
 The full CI run of 1a0acd6 met every row at tt, slow_cold and fast_hot and took 5332 s on 8
 cores. wake_ramp now runs to its end at slow_cold, which adds about 25 minutes of one core.
 
+Distortion at -40 C and 3.6 V
+-----------------------------
+
+The thd bench in the crossings configuration read -39.98 dB with ff transistors and bcs
+passives, and -40.01 dB with ss transistors and wcs passives, each at 3.6 V and -40 C (design
+runs of 211fb04 with those two corners added). The third harmonic of out was -40.4 and
+-40.3 dBc and the second -50.6 and -52.1 dBc. One stage gives the same third harmonic at
+both corners, 0.0703% at a 14.28 uA tail and 0.0707% at 11.66 uA (vdta_stage bench, design
+runs), although the currents differ by a fifth.
+
+In weak inversion a degenerated pair with its bulk on vss has Gm = 1/(n (Vt/I + R)), where R
+is the degeneration resistor. The servo sets Gm to the port resistor Rp, so I/Vt =
+1/(Rp/n - R), and the pair's feedback T = I R/Vt = R/(Rp/n - R) depends only on n and the
+ratio of the two resistors. The third harmonic at a given input is then set by T and n Vt,
+whatever the process. At 3.6 V the pairs' sources sit 0.3 V further above the substrate
+than at 3.0 V, so n and with it T are smaller. More T needs a larger R/Rp, and at every
+corner that costs current, of which the supply row at tt has 9 uA left, unless the ratio
+rises only when cold.
+
+The degeneration is therefore 9.6 kOhm of rppd (1 by 37.09 um) in series with 0.9 kOhm of
+rhigh (1 by 0.5 um, the least length the kit allows), in the VDTA and in the replica alike.
+At 27 C the pair reads 10,499 Ohm against 10,498 Ohm for the old 1 by 40.59 um bar, so g,
+the current and the noise at tt stay put. rhigh falls by 2300 ppm/K, so at -40 C the
+degeneration is 1.5% higher against the port resistors and the servo gives the stages more
+current; at 125 C it is 1.9% lower. rhigh also spreads more with the process than rppd (a
+sheet of 1020 to 1700 Ohm against 234 to 286 Ohm), which takes 1.0% off the ratio with bcs
+passives and adds 0.8% with wcs passives at 27 C. At -40 C the ratio is then 0.3% higher
+with bcs passives and 2.5% higher with wcs passives (kit models, the resistors alone). At
+-40 C and 3.6 V the stage's tail rose by 0.9%
+with ff and bcs and by 7.4% with ss and wcs, and its third harmonic fell from 0.0703% to
+0.0685% and from 0.0707% to 0.0574% (vdta_stage, design runs on the schematic netlists).
+
+.. list-table:: Distortion and start-up at the crossings (thd and startup benches, crossings configuration; before: design runs of 211fb04, after: design runs of 469b979)
+   :header-rows: 1
+
+   * - Crossing
+     - THD before (dB)
+     - THD after (dB)
+     - Start-up before (us)
+     - Start-up after (us)
+   * - ff, bcs, -40 C, 3.6 V
+     - -39.98
+     - -40.19
+     - not run
+     - 3.27
+   * - ss, wcs, -40 C, 3.6 V
+     - -40.01
+     - -41.74
+     - not run
+     - 4.21
+   * - ff, wcs, -40 C, 3.6 V
+     - -37.69
+     - -39.34 (missed)
+     - not run
+     - 3.29
+   * - ss, bcs, 125 C, 3.0 V
+     - not run
+     - not run
+     - 9.22 (missed)
+     - 5.49 (missed)
+   * - ss, wcs, 125 C, 3.0 V
+     - not run
+     - not run
+     - 5.31 (missed)
+     - 5.11 (missed)
+
+The start-up after the change also read 4.22 us at ss, bcs, -40 C, 3.0 V, 4.11 us at ff,
+wcs, 125 C and 4.46 us at ff, bcs, 125 C, 3.0 V, and at the three CI corners 3.28 us at tt,
+4.11 us at slow_cold and 3.35 us at fast_hot, against 3.28, 3.24 and 3.11 us before. The
+locked current now rises when cold, and the integrator's reset level, which follows the core
+current, does not, so slow_cold takes 0.87 us longer. The hot, slow crossings gain, because
+their locked current falls towards the reset level. The drawn L1 alone still reads 1663.9 kHz
+at ss, bcs, -40 C, 3.0 V (l1_ac, crossings configuration).
+Settling at ss, wcs, 125 C, 3.0 V took 12.67 us, with ready 2.83 us after the output was
+valid (wake bench, crossings configuration), against 14.26 and 1.25 us before (design run of
+664beee).
+
+The 0.5 by 1 um rhigh piece has a 5% sheet mismatch against rppd's 1.5%, so it adds about
+7% of its own 0.9 kOhm, 0.6% of the resistor, in a 1 um wide series leg whose rppd already
+carries about 1% from its edge term. Under the eight tt mismatch samples of the ac bench
+(design run with the L1 from its schematic) the gain at 10 kHz spread from -0.65 to +0.43 dB
+and the shape from 0.03 to 0.47 dB, inside their rows. The noise bench at tt read 246.54
+uVrms against 246.35 before, on the same schematic netlists.
+
+The THD row is met at both corners of the high supply, but with ff transistors and bcs
+passives by 0.19 dB only, because there rhigh's process spread takes back most of what its
+temperature coefficient gives. A larger share of rhigh would add there only about an eighth
+of what it adds with wcs passives, while the locked current with wcs passives at -40 C, and
+with it the start-up at slow_cold, moves eight times as much. A longer degeneration at every
+corner would spend the supply margin at tt (about 2.8% of the stage current for each 1% of R,
+against the 2% that is left).
+
 Drawn L1 equivalent
 -------------------
 
@@ -883,7 +977,8 @@ paints every wire by its own coordinates. One VDTA cell is drawn and placed four
 by side, so their substrate rings and vdd rails abut. In the cell the two input pairs sit in
 the middle row, each as eight 8 um fingers in the order ABBAABBA, all turned the same way.
 The PMOS loads sit above them in an n-well ring. The four degeneration resistors lie below as
-horizontal bars in the order R1 R3 R2 R4, between two dummies, and the eight tail units
+horizontal bars in the order R1 R3 R2 R4, between two dummies, each an rppd bar with its rhigh
+piece at the end of the same row, joined on M2, and the eight tail units
 under them in the order t1 t2 t2 t1 t1 t2 t2 t1. Wires run on M3 across the cell and on M4
 along it, and every port leaves on M4 at the bottom edge into a channel of M3 tracks. The
 eight port resistors are split into 10 kOhm halves and lie in one row, A to H and back from
@@ -893,7 +988,7 @@ painted, because the kit's generator stops at 30 um a side. The block covers 24,
 .. figure:: wave_l1_layout.png
 
    The L1 equivalent: four VDTAs at the top, the port-resistor row, Cd and the
-   dominant-pole MIM below (make doc/wave_l1_layout.png, from the GDS of 03663e2).
+   dominant-pole MIM below (make doc/wave_l1_layout.png, from the GDS of 469b979).
 
 Splitting a port resistor adds two of the rppd model's 35 Ohm heads, which would run the
 four L1 stages at g = 1.0035. Each half is therefore 38.19 um instead of 38.33 um. From the
@@ -910,6 +1005,13 @@ The drawing failed in these ways before it was clean:
 - The thick-oxide marker around the n-well ring's 0.3 um taps came out narrower than
   0.86 um (TGO.f), and the n-well enclosed the taps by only 0.53 um (NW.e1). The ring's
   taps are now 0.4 um wide, and the n-well reaches 0.95 um past the taps' centre line.
+- With the rhigh pieces added, LVS found 24 rhigh and 32 rppd in the layout against 16 and
+  24 in the schematic. The dummy rows' rppd and rhigh were joined in the middle but not to
+  vss, so they were no shorted dummies. Each dummy's rhigh now has both heads on the vss
+  strip.
+- Magic writes rhigh without nSD (7/0), and the kit's decks then read it as rppd.
+  layout/extblock.py adds nSD over the pSD in every cell that Magic drew for rhigh, as Rhi.b
+  requires the two to be identical.
 - The first run of the top level drew the whole macro into the VDTA cell. The device
   procedure went back to the cell named by ``cellname list self``, which is the selected
   instance's cell once getcell has placed one. The script now keeps its edit cell itself.

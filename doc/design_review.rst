@@ -468,3 +468,8 @@ of the wave network. It found no new serious fault in the low-pass as built, and
      - serious
      - The window is an RC (XD11, XD12): 14.26 us.
      - crossings wake bench, row ready_after_settling.
+   * - THD at 3.6 V, -40 C: -39.98 dB (ff, bcs), -40.01 dB (ss, wcs); the pairs' feedback
+       shrinks at the high common mode.
+     - serious
+     - Each degeneration resistor takes 0.9 kOhm of rhigh: -40.19 and -41.74 dB.
+     - crossings thd bench.
