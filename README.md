@@ -82,11 +82,14 @@ schematics. The drawn L1 passes DRC and LVS and is signed off alone (SIGNOFF PAS
 wave_l1 configuration), and the layout is pictured in doc/wave_l1_layout.png.
 
 At the crossings of the specification's ranges (design runs outside CI) three rows are
-missed: THD is -37.7 dB with fast transistors, slow passives and -40 C, the bias start-up
-takes 13.1 us with slow transistors, fast passives and 125 C, and the drawn L1 alone reads
-1663.9 kHz with slow transistors, fast passives and -40 C. All three are on the pending list,
-the first two with three recorded attempts each. Settling with slow transistors, slow passives
-and 125 C is met: 14.3 us, with ready rising 1.25 us after the output is valid.
+missed: THD is -39.3 dB with fast transistors, slow passives, -40 C and 3.6 V; the bias
+start-up takes 5.5 us with slow transistors and fast passives at 125 C and 5.1 us with slow
+passives there; and the drawn L1 alone reads 1663.9 kHz with slow transistors, fast passives
+and -40 C. All three are on the pending list, the first two with three recorded attempts
+each. At -40 C and 3.6 V with each process at its own passives THD is met: -40.19 dB with
+fast transistors and fast passives, only 0.19 dB inside the limit, and -41.74 dB with slow
+ones. Settling with slow transistors, slow passives and 125 C is met: 12.7 us, with ready
+rising 2.8 us after the output is valid.
 
 Not yet built: the cutoff trim, the high-pass output and the servo's lock detector. ready
 waits out the sequencer's counts after bias_ok instead, and a project row checks that it rises
@@ -114,7 +117,7 @@ Other targets make the records that are too long for CI, and the datasheet's par
 | Target | Makes |
 |---|---|
 | make model-thd, model-spectrum | THD of the real-number model against amplitude and frequency, and its long output spectrum, from the parameters of one model bench run at tt |
-| make model-crossings | the model's and the transistors' cutoff at the five crossings of the specification's ranges |
+| make model-crossings | the model's and the transistors' cutoff at five crossings of the specification's ranges |
 | make seq-flow | the sequencer through the stock OpenROAD flow, under build/seq_flow |
 | make datasheet plots RUN=... RUN_NAME=... | the datasheet's table of electrical characteristics and its plots, from the run folders of a signoff run |
 

@@ -140,15 +140,20 @@ the corner, against the transistor filter's cutoff at the same corner (see Real-
 below).
 
 Three rows also miss their limits at crossings of the specification's ranges, which are run
-outside CI in the crossings configuration. THD is -37.7 dB with fast transistors, slow
-passives, -40 C and 3.6 V, and the bias start-up takes 13.1 us with slow transistors, fast
-passives, 125 C and 3.0 V (design runs of 59191f2). The drawn L1 alone reads 1663.9 kHz with
-slow transistors, fast passives, -40 C and 3.0 V (design run of f90d8e5, from its extracted
-layout).
+outside CI in the crossings configuration. THD is -39.34 dB with fast transistors, slow
+passives, -40 C and 3.6 V, and the bias start-up takes 5.49 us with slow transistors, fast
+passives, 125 C and 3.0 V, and 5.11 us with slow transistors and slow passives there (design
+runs of 469b979). The drawn L1 alone reads 1663.9 kHz with slow transistors, fast passives,
+-40 C and 3.0 V (design runs of f90d8e5 and 469b979, from its extracted layout).
+
+THD at -40 C and 3.6 V with each process at its own passives is met, but with little margin
+at the fast end: -40.19 dB with fast transistors and fast passives, 0.19 dB inside the limit,
+and -41.74 dB with slow transistors and slow passives (thd bench, crossings configuration,
+design runs of 469b979).
 
 Settling was also run at slow transistors with slow passives, 125 C and 3.0 V, where the
-servo converges slowest. The output entered its 0.5 mV band 14.26 us after en, and ready rose
-1.25 us after that (wake bench, crossings configuration, design run of 664beee).
+servo converges slowest. The output entered its 0.5 mV band 12.67 us after en, and ready rose
+2.83 us after that (wake bench, crossings configuration, design run of 469b979).
 
 A few figures that have no row of their own are printed by the wake bench of the same CI
 run. The active supply current is 370.1 uA at slow_cold and 712.3 uA at fast_hot, and the
@@ -226,7 +231,7 @@ periods at 50 kHz) has the third harmonic 44.1 dB and the fifth 86.4 dB below th
 and every even harmonic more than 160 dB down. The model has no clock and no noise, so the
 clock lines of the transistor spectrum below are not in it.
 
-At the five crossings of the specification's ranges (`make model-crossings` on commit 1d34b5c,
+At five crossings of the specification's ranges (`make model-crossings` on commit 1d34b5c,
 the model bench in the crossings configuration, one run each) the model's cutoff agrees with
 the transistors' within 1.1%.
 
