@@ -959,7 +959,10 @@ The 0.5 by 1 um rhigh piece has a 5% sheet mismatch against rppd's 1.5%, so it a
 carries about 1% from its edge term. Under the eight tt mismatch samples of the ac bench
 (design run with the L1 from its schematic) the gain at 10 kHz spread from -0.65 to +0.43 dB
 and the shape from 0.03 to 0.47 dB, inside their rows. The noise bench at tt read 246.54
-uVrms against 246.35 before, on the same schematic netlists.
+uVrms against 246.35 before, on the same schematic netlists. The vdta_stage, noise and
+mismatch runs, and the start-up at tt, slow_cold, fast_hot and ss, bcs, 125 C, were made on
+netlists of 211fb04 edited by hand to the same devices and values, before the sheets were
+drawn; the other runs of the table are of 469b979.
 
 The THD row is met at both corners of the high supply, but with ff transistors and bcs
 passives by 0.19 dB only, because there rhigh's process spread takes back most of what its
