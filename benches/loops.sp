@@ -19,7 +19,7 @@ Cc test r3s 1e-18
 * The servo holds nb on a sampled node. A transient with the clock running settles it, and a
 * bench source then holds that level through a huge inductor (see the ac bench), with the clock
 * resting high so that the windows are shut and the sampler is open.
-Ikick 0 xdut.xbias.xint.o1 pwl(0 0 10.2u 0 10.201u 0.12u 10.3u 0.12u 10.301u 0)
+Ikick 0 xdut.xbias.xint.o1 pwl(0 0 12.2u 0 12.201u 0.12u 12.3u 0.12u 12.301u 0)
 Vhold hold_src 0 dc 0
 Lhold hold_src hold_l 1e6
 Rhold hold_l xdut.xbias.xint.vh 1e12
@@ -31,13 +31,14 @@ set num_threads=1
 save v(xdut.xbias.xint.vh) v(vddl) v(r1) v(r1s) v(r2) v(r2s) v(r3) v(r3s) v(xdut.xbias.xint.o2)
 * The record ends in the clock's high half, the level that the clock keeps in the analyses
 * below, so the solver starts from a state close to the held one.
-tran 10n 20.75u
-meas tran vh_settled avg v(xdut.xbias.xint.vh) from=17.75u to=20.75u
+tran 10n 22.75u
+meas tran vh_settled avg v(xdut.xbias.xint.vh) from=19.75u to=22.75u
 let logic_high = v(vddl)[0]
 
 * servo margin
 * The servo is a sampled loop that moves vh once every two clock periods. A 12 fC test charge
-* into the integrator at 10.2 us kicks vh by about 8 mV, and post.py fits the recovery.
+* into the integrator at 12.2 us kicks vh by about 8 mV, and post.py fits the recovery. At
+* slow_cold the servo still moves by a sixth of that at 10 us, so the kick waits until 12.2 us.
 wrdata servo.txt v(xdut.xbias.xint.vh)
 
 * awake operating point

@@ -964,6 +964,15 @@ mismatch runs, and the start-up at tt, slow_cold, fast_hot and ss, bcs, 125 C, w
 netlists of 211fb04 edited by hand to the same devices and values, before the sheets were
 drawn; the other runs of the table are of 469b979.
 
+The first full CI run after the change (3156fe1, 4263 s) met every row at tt, slow_cold and
+fast_hot except the four of the loops bench at slow_cold, which gave no figure: post.py found
+the servo still moving before the kick at 10.2 us (vh stepped by 1.37 mV in the update before
+it, against the kick's 8.64 mV, where a tenth is allowed). The cold locked current is now
+further from the integrator's reset level, so the servo takes more updates to come to rest
+there. The kick now comes at 12.2 us and the record ends at 22.75 us.
+Design runs of the loops bench then read the servo's margin as 65.17, 52.90 and 62.71 degrees
+at tt, slow_cold and fast_hot, against 65.2, 52.7 and 65.7 in the full CI run of 1a0acd6.
+
 The THD row is met at both corners of the high supply, but with ff transistors and bcs
 passives by 0.19 dB only, because there rhigh's process spread takes back most of what its
 temperature coefficient gives. A larger share of rhigh would add there only about an eighth
