@@ -972,6 +972,10 @@ further from the integrator's reset level, so the servo takes more updates to co
 there. The kick now comes at 12.2 us and the record ends at 22.75 us.
 Design runs of the loops bench then read the servo's margin as 65.17, 52.90 and 62.71 degrees
 at tt, slow_cold and fast_hot, against 65.2, 52.7 and 65.7 in the full CI run of 1a0acd6.
+The full CI run of f626f1f, with that change, met all 36 rows at tt, slow_cold and fast_hot and
+took 3991 s on 8 cores. THD there reads -44.21, -43.14 and -47.01 dB (-44.1, -41.3 and
+-48.8 dB before), the bias start-up 3.28, 4.11 and 3.35 us, and the active supply current at
+tt is still 490.7 uA.
 
 The THD row is met at both corners of the high supply, but with ff transistors and bcs
 passives by 0.19 dB only, because there rhigh's process spread takes back most of what its

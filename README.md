@@ -35,47 +35,47 @@ does not depend on the clock's duty and holds its state while the clock stops.
 
 Every block is simulated as transistors. The L1 wave equivalent is drawn, and its extracted
 layout stands in the filter; the other blocks are schematics with estimated wire loads. The
-figures come from one `bash .ci/run` on a clean clone of commit 1a0acd6, which took 89 minutes
+figures come from one `bash .ci/run` on a clean clone of commit f626f1f, which took 67 minutes
 on 8 cores. Every row is met.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| cutoff (kHz) | 400 to 625 | 500.2 | 419.3 | 602.4 |
-| stopband at 2 MHz (dB) | at least 38 | 48.7 | 54.8 | 42.3 |
-| shape, 8 mismatch samples (dB) | at most 1.0 | 0.09 to 0.59 | | |
-| passband gain at 50 kHz (dB) | -1 to 1 | -0.12 | -0.09 | -0.07 |
-| THD, 100 mVpp at 50 kHz (dB) | at most -40 | -44.1 | -41.3 | -48.8 |
-| PSRR at 100 kHz (dB) | at least 30 | 35.6 | 36.2 | 33.6 |
+| cutoff (kHz) | 400 to 625 | 500.2 | 418.4 | 604.4 |
+| stopband at 2 MHz (dB) | at least 38 | 48.7 | 54.8 | 42.4 |
+| shape, 8 mismatch samples (dB) | at most 1.0 | 0.05 to 0.51 | | |
+| passband gain at 50 kHz (dB) | -1 to 1 | -0.12 | -0.06 | -0.08 |
+| THD, 100 mVpp at 50 kHz (dB) | at most -40 | -44.2 | -43.1 | -47.0 |
+| PSRR at 100 kHz (dB) | at least 30 | 35.6 | 36.3 | 33.5 |
 | settling to 0.5 mV (us) | at most 20 | 12.6 | 12.6 | 12.6 |
 | supply current (uA) | at most 500 at tt | 490.7 | | |
-| power-down current (nA) | at most 200 at fast_hot | | | 41.4 |
-| loop L1 to C1 gain margin (dB) | at least 6 | 8.5 | 8.9 | 8.1 |
-| loop C1 to L2 gain margin (dB) | at least 6 | 7.4 | 7.3 | 7.4 |
-| loop L2 to C2 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.1 |
-| servo phase margin (deg) | at least 45 | 65.2 | 52.7 | 65.7 |
-| bias start-up (us) | at most 5 | 3.28 | 3.24 | 3.11 |
-| model cutoff against the transistors (%), real-number model | at most 3 | 0.13 | 0.16 | 0.19 |
+| power-down current (nA) | at most 200 at fast_hot | | | 41.5 |
+| loop L1 to C1 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.1 |
+| loop C1 to L2 gain margin (dB) | at least 6 | 7.4 | 7.3 | 7.5 |
+| loop L2 to C2 gain margin (dB) | at least 6 | 8.5 | 9.0 | 8.0 |
+| servo phase margin (deg) | at least 45 | 65.2 | 52.9 | 62.7 |
+| bias start-up (us) | at most 5 | 3.28 | 4.11 | 3.35 |
+| model cutoff against the transistors (%), real-number model | at most 3 | 0.18 | 0.18 | 0.21 |
 | sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | |
 | sequencer routed setup slack at slow, hold slack at fast (ns), 5% derate | at least 0 | 8.846, 0.116 | | |
 | sequencer router violations | 0 | 0 | | |
-| L1 transmission, the drawn block alone, extracted (kHz) | 1045 to 1633 | 1342.8 | 1124.8 | 1617.4 |
-| passband gain at 10 kHz, 8 mismatch samples (dB), project row | -1 to 1 | -0.78 to 0.71 | | |
-| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 500.2 | 419.2 | 602.5 |
-| passband gain, clock at 40/60 (dB), project row | -1 to 1 | 0.05 | 0.06 | 0.07 |
-| cutoff, clock at 60/40 (kHz), project row | 400 to 625 | 500.2 | 419.3 | 602.5 |
-| passband gain, clock at 60/40 (dB), project row | -1 to 1 | 0.05 | 0.07 | 0.07 |
+| L1 transmission, the drawn block alone, extracted (kHz) | 1045 to 1633 | 1342.8 | 1125.0 | 1617.0 |
+| passband gain at 10 kHz, 8 mismatch samples (dB), project row | -1 to 1 | -0.49 to 0.87 | | |
+| cutoff, clock at 40/60 (kHz), project row | 400 to 625 | 500.2 | 418.4 | 604.5 |
+| passband gain, clock at 40/60 (dB), project row | -1 to 1 | 0.05 | 0.00 | 0.17 |
+| cutoff, clock at 60/40 (kHz), project row | 400 to 625 | 500.3 | 418.7 | 604.6 |
+| passband gain, clock at 60/40 (dB), project row | -1 to 1 | 0.06 | 0.02 | 0.17 |
 | ready high with out off its band, clock stopped 10 us (us), project row | at most 0 | 0 | 0 | 0 |
 | recovery after the clock stop (us), project row | at most 20 | 0 | 0 | 0 |
-| settled output ripple (mVpp), project row | at most 0.5 | 0.138 | 0.109 | 0.165 |
-| largest line from 350 kHz to 2 MHz below the 50 kHz fundamental (dB), project row | at least 60 | 66.4 | 71.5 | 63.2 |
-| ready after a valid output, vdd ramping (us), project row | at least 0 | 2.95 | 2.94 | 2.95 |
-| ready after a valid output, from power-down release (us), project row | at least 0 | 2.95 | 2.94 | 2.95 |
-| ready after every tail is within 1% (us), project row | at least 0 | 9.47 | 7.65 | 7.92 |
+| settled output ripple (mVpp), project row | at most 0.5 | 0.138 | 0.103 | 0.180 |
+| largest line from 350 kHz to 2 MHz below the 50 kHz fundamental (dB), project row | at least 60 | 66.5 | 72.6 | 62.1 |
+| ready after a valid output, vdd ramping (us), project row | at least 0 | 2.95 | 2.93 | 2.95 |
+| ready after a valid output, from power-down release (us), project row | at least 0 | 2.95 | 2.92 | 2.95 |
+| ready after every tail is within 1% (us), project row | at least 0 | 9.47 | 6.17 | 7.69 |
 | ready low during a 0.3 V supply step (us), project row | at most 0 | 0 | 0 | 0 |
-| out back within 0.5 mV after the supply step (us), project row | at most 20 | 0.20 | 0.20 | 0.26 |
-| bias_ok peak over vddl, project row | at most 1.05 | 1.008 | 1.023 | 1.003 |
-| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.7 |
-| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 246.4 | | |
+| out back within 0.5 mV after the supply step (us), project row | at most 20 | 0.20 | 0.20 | 0.25 |
+| bias_ok peak over vddl, project row | at most 1.05 | 1.008 | 1.022 | 1.003 |
+| power-down without vddl (nA), project row | at most 200 at fast_hot | | | 21.8 |
+| output noise 1 kHz to 1 MHz (uVrms), stretch | at most 250 at tt | 246.5 | | |
 
 signoff marks the filter's rows "met on the schematic" because most blocks are still
 schematics. The drawn L1 passes DRC and LVS and is signed off alone (SIGNOFF PASS for the
