@@ -103,8 +103,8 @@ proc vdta_cell {} {
     set yp 26.0
     set yt 4.2
     set ym 35.6
-    # degeneration rows: the rppd bar from x 4.705, then its rhigh piece with the two
-    # pSD edges 0.5 um apart
+    # degeneration rows: the rppd bar from x 4.705, then its rhigh piece; each body's pSD
+    # reaches 0.61 um past its end, so 1.72 um between the bodies leaves 0.5 um between the pSD
     set xc [expr {4.705 + $ldegen / 2}]
     set xh [expr {4.705 + $ldegen + 1.72 + $lhigh / 2}]
     array set track [list sb1 23.0 sa1 24.2 sb2 25.4 sa2 26.6 d1 27.8 d2 27.8 z 29.0 x 29.0 \
@@ -206,8 +206,8 @@ proc vdta_cell {} {
             set side [expr {$name eq "D0" ? 1 : -1}]
             set y1 [expr {$y + $side * 0.75}]
             set y2 [expr {$y + $side * 1.05}]
-            rect metal1 [expr {$xn - 0.15}] [expr {min($y, $y2)}] [expr {$xn + 0.15}] [expr {max($y, $y2)}]
-            rect metal1 [expr {$xr - 0.15}] [expr {min($y, $y2)}] [expr {$xr + 0.15}] [expr {max($y, $y2)}]
+            m1 $xn $y $y2
+            m1 $xr $y $y2
             rect metal1 $xn [expr {min($y1, $y2)}] $xr [expr {max($y1, $y2)}]
             continue
         }
