@@ -1288,3 +1288,27 @@ down (thd bench, design runs of 4d583ef), against 49.0, 51.0 and 46.3 dB before.
 peak-to-peak from 32 to 38 us of the wake bench is the row output_ripple: 0.146 mVpp at tt
 and 0.200 mVpp at fast_hot, against 0.5 mVpp (design runs of 4d583ef). The same runs gave
 487.3 uA of supply current at tt and settling in 12.55 and 12.53 us.
+
+Ready before the output with slow transistors and fast passives, 125 C
+----------------------------------------------------------------------
+
+The wake bench with slow transistors and fast passives at 125 C and 3.0 V (crossings
+configuration, design run of 2bfac88) put out - vmid inside its 0.5 mV band for good 17.77 us
+after en, so the settling row is met there, but ready rose at 15.50 us, 2.26 us earlier, with
+the output's clock-period mean still 0.95 mV from its final value (taken over 28 to 40 us after
+en, where it moved by 0.010 mV). The row ready_after_settling therefore fails at this crossing.
+The saved tail currents had entered their 1% band 1.88 us before ready, so the row
+tails_before_ready holds there: the output keeps moving after the tails are inside 1%.
+
+Cause: ready follows the sequencer's fixed counts after bias_ok, and the servo converges
+slowest at this crossing of the corners and crossings whose settling was run (12.55 to 12.58 us
+at tt, slow_cold and fast_hot in the full CI run of f626f1f, 12.67 us with slow passives at
+125 C). The servo's window is an RC of rppd and MIM, so with fast passives it is at its
+shortest. Before the window became an RC the servo_kick bench read here the smallest update
+gain (about 0.2) and the largest locked tail (7.61 uA) of its six corners (see Servo update
+gain across the corners); it has not been run at this crossing since.
+
+Fix: none in the circuit. The specification lets a case at the crossings be listed, and it is
+on the pending list (crossing_ready). A lock detector that holds ready until the servo has
+settled (pending row servo_lock) would mend it; longer fixed counts would delay ready at every
+corner.

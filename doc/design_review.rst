@@ -473,3 +473,8 @@ of the wave network. It found no new serious fault in the low-pass as built, and
      - serious
      - Each degeneration resistor takes 0.9 kOhm of rhigh: -40.19 and -41.74 dB.
      - crossings thd bench.
+   * - ss, bcs, 125 C, 3.0 V: ready rose 2.26 us before the output settled (17.77 us); the
+       servo converges slowest there and ready follows fixed counts.
+     - serious
+     - None built: listed (crossing_ready); the lock detector is not built.
+     - crossings wake bench, design run of 2bfac88.

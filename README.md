@@ -81,15 +81,18 @@ signoff marks the filter's rows "met on the schematic" because most blocks are s
 schematics. The drawn L1 passes DRC and LVS and is signed off alone (SIGNOFF PASS for the
 wave_l1 configuration), and the layout is pictured in doc/wave_l1_layout.png.
 
-At the crossings of the specification's ranges (design runs outside CI) three rows are
-missed: THD is -39.3 dB with fast transistors, slow passives, -40 C and 3.6 V; the bias
-start-up takes 5.5 us with slow transistors and fast passives at 125 C and 5.1 us with slow
-passives there; and the drawn L1 alone reads 1663.9 kHz with slow transistors, fast passives
-and -40 C. All three are on the pending list, the first two with three recorded attempts
-each. At -40 C and 3.6 V with each process at its own passives THD is met: -40.19 dB with
-fast transistors and fast passives, only 0.19 dB inside the limit, and -41.74 dB with slow
-ones. Settling with slow transistors, slow passives and 125 C is met: 12.7 us, with ready
-rising 2.8 us after the output is valid.
+At the crossings of the specification's ranges (design runs outside CI) four rows are missed:
+THD is -39.3 dB with fast transistors, slow passives, -40 C and 3.6 V; the bias start-up takes
+5.5 us with slow transistors and fast passives at 125 C and 5.1 us with slow passives there;
+the drawn L1 alone reads 1663.9 kHz with slow transistors, fast passives and -40 C; and with
+slow transistors and fast passives at 125 C and 3.0 V, where the servo converges slowest of the
+corners run, ready rises before out - vmid is within its 0.5 mV band, so ready_after_settling
+fails there while the settling row is met (settled 17.8 us after en, ready at 15.5 us, design
+run of 2bfac88). All four are on the pending list, the first two with three recorded attempts
+each. At -40 C and 3.6 V with each process at its own passives THD is met: -40.19 dB with fast
+transistors and fast passives, only 0.19 dB inside the limit, and -41.74 dB with slow ones.
+Settling with slow transistors, slow passives and 125 C is met: 12.7 us, with ready rising 2.8
+us after the output is valid.
 
 Not yet built: the cutoff trim, the high-pass output and the servo's lock detector. ready
 waits out the sequencer's counts after bias_ok instead, and a project row checks that it rises

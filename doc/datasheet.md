@@ -139,24 +139,38 @@ compares the cutoff of the real-number model, with its parameters from block sim
 the corner, against the transistor filter's cutoff at the same corner (see Real-number model
 below).
 
-Three rows also miss their limits at crossings of the specification's ranges, which are run
+Four rows also miss their limits at crossings of the specification's ranges, which are run
 outside CI in the crossings configuration. THD is -39.34 dB with fast transistors, slow
 passives, -40 C and 3.6 V, and the bias start-up takes 5.49 us with slow transistors, fast
 passives, 125 C and 3.0 V, and 5.11 us with slow transistors and slow passives there (design
 runs of 469b979). The drawn L1 alone reads 1663.9 kHz with slow transistors, fast passives,
--40 C and 3.0 V (design runs of f90d8e5 and 469b979, from its extracted layout).
+-40 C and 3.0 V (design runs of f90d8e5 and 469b979, from its extracted layout). The fourth,
+ready rising before the output has settled with slow transistors and fast passives at 125 C, is
+given with the settling runs below.
 
 THD at -40 C and 3.6 V with each process at its own passives is met, but with little margin
 at the fast end: -40.19 dB with fast transistors and fast passives, 0.19 dB inside the limit,
 and -41.74 dB with slow transistors and slow passives (thd bench, crossings configuration,
 design runs of 469b979).
 
-Settling was also run at slow transistors with slow passives, 125 C and 3.0 V, where the
-servo converges slowest. The output entered its 0.5 mV band 12.67 us after en, and ready rose
-2.83 us after that (wake bench, crossings configuration, design run of 469b979).
+Settling was also run at slow transistors with slow passives, 125 C and 3.0 V. The output
+entered its 0.5 mV band 12.67 us after en, and ready rose 2.83 us after that (wake bench,
+crossings configuration, design run of 469b979).
 
-A few figures that have no row of their own are printed by the wake bench of the same CI
-run. The active supply current is 396.2 uA at slow_cold and 667.0 uA at fast_hot, and the
+Of the corners and crossings whose settling was run, the servo converges slowest with slow
+transistors and fast passives at 125 C and 3.0 V, and there ready rises before out - vmid is
+within its 0.5 mV band, so the ready_after_settling row fails at that crossing while the
+settling row is met. The output entered its band for good 17.77 us after en, inside the 20 us
+limit, but ready rose at 15.50 us, 2.26 us before that, when the output's clock-period mean
+was still 0.95 mV from its final value (wake bench, crossings configuration, design run of
+2bfac88, final value from 28 to 40 us after en). The saved tail currents had entered their
+1% band 1.88 us before ready rose, so the tails_before_ready row holds there; the output still
+moves after the tails are inside that band. ready follows the sequencer's fixed counts after bias_ok, and
+the lock detector that would hold it until the servo has settled is not built. The case is on
+the pending list.
+
+A few figures that have no row of their own are printed by the wake bench of the full CI run of
+f626f1f. The active supply current is 396.2 uA at slow_cold and 667.0 uA at fast_hot, and the
 power-down current is 9.5 nA at slow_cold and 16.2 nA at tt.
 
 ## Wake-up and power-down
@@ -189,10 +203,11 @@ settling row), so the output has settled about 3 us before ready rises.
 
 Note that ready is timed by the clock and not by a lock detector on the servo, which is not
 built. bias_ok reports the bias current and the supply, and at tt it rises only 0.05 us after
-bias_en, so it is the sequencer's counts that wait out the servo's settling. In the same run
-ready rose 9.47, 6.17 and 7.69 us after the last tail current saved by the wake bench had
-entered its 1% band for good, at tt, slow_cold and fast_hot. While the supply ramps, the
-servo's integrator is held at its reset level, so it does not wind up at a low supply.
+bias_en, so it is the sequencer's counts that wait out the servo's settling; with slow
+transistors and fast passives at 125 C they are too short (see the crossings above). In the
+run of f626f1f ready rose 9.47, 6.17 and 7.69 us after the last tail current saved by the wake
+bench had entered its 1% band for good, at tt, slow_cold and fast_hot. While the supply ramps,
+the servo's integrator is held at its reset level, so it does not wind up at a low supply.
 
 ## Real-number model
 
