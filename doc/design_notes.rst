@@ -1302,11 +1302,11 @@ tails_before_ready holds there: the output keeps moving after the tails are insi
 
 Cause: ready follows the sequencer's fixed counts after bias_ok, and the servo converges
 slowest at this crossing of the corners and crossings whose settling was run (12.55 to 12.58 us
-at tt, slow_cold and fast_hot in the full CI run of f626f1f, 12.67 us with slow passives at
-125 C in a design run of 469b979). The servo's window is an RC of rppd and MIM, so with fast passives it is at its
-shortest. Before the window became an RC the servo_kick bench read here the smallest update
-gain (about 0.2) and the largest locked tail (7.61 uA) of its six corners (see Servo update
-gain across the corners); it has not been run at this crossing since.
+at tt, slow_cold and fast_hot in the full CI run of f626f1f, 12.67 us with slow passives at 125
+C in a design run of 469b979). The servo's window is an RC of rppd and MIM, so with fast
+passives it is at its shortest. Before the window became an RC the servo_kick bench read here
+the smallest update gain (about 0.2) and the largest locked tail (7.61 uA) of its six corners
+(see Servo update gain across the corners); it has not been run at this crossing since.
 
 Fix: none in the circuit. The specification lets a case at the crossings be listed, and it is
 on the pending list (crossing_ready). The mend it needs is a lock detector that holds ready

@@ -161,11 +161,11 @@ Of the corners and crossings whose settling was run, the servo converges slowest
 transistors and fast passives at 125 C and 3.0 V, and there ready rises before out - vmid is
 within its 0.5 mV band, so the ready_after_settling row fails at that crossing while the
 settling row is met. The output entered its band for good 17.77 us after en, inside the 20 us
-limit, but ready rose at 15.50 us, 2.26 us before that, when the output's clock-period mean
-was still 0.95 mV from its final value (wake bench, crossings configuration, design run of
-2bfac88, final value from 28 to 40 us after en). The saved tail currents had entered their
-1% band 1.88 us before ready rose, so the tails_before_ready row holds there; the output still
-moves after the tails are inside that band. ready follows the sequencer's fixed counts after bias_ok, and
+limit, but ready rose at 15.50 us, 2.26 us before that, when the output's clock-period mean was
+still 0.95 mV from its final value (wake bench, crossings configuration, design run of 2bfac88,
+final value from 28 to 40 us after en). The saved tail currents had entered their 1% band 1.88
+us before ready rose, so the tails_before_ready row holds there; the output still moves after
+the tails are inside that band. ready follows the sequencer's fixed counts after bias_ok, and
 the lock detector that would hold it until the servo has settled is not built. The case is on
 the pending list.
 
